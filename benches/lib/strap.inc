@@ -1,0 +1,20 @@
+* met5 strap, 1 ohm at 27 C, and the core rail it feeds
+rstrap pad core sky130_fd_pr__res_generic_m5 w=20 l=724
+ccore core 0 200p
+
+* strap load, 1 A/V from ctl, about 1 ns edges
+vctl ctl 0 dc 0
+rctl ctl ctl_f 1k
+cctl ctl_f 0 0.3p
+gload core 0 ctl_f 0 1
+
+* macro supply and kelvin lines, with ammeters
+vimacro pad vdd_line 0
+rvdd vdd_line vdd_m 0.1
+visense pad sense_line 0
+rsp sense_line sense_p 2
+rsn core sense_n 2
+
+* temperature sensor, 1 V plus 10 mV/K above 27 C
+itemp 0 tsense 1
+rtemp tsense 0 1 tc1=0.01

@@ -1,0 +1,33 @@
+sylis comparator noise in the auto-zero phase
+.param code0=0 code1=0 code2=1
+.include $ROOT/spice/sylis_core.spice
+.include $ROOT/benches/lib/supply.inc
+.include $ROOT/benches/lib/strap.inc
+.include $ROOT/benches/lib/pins.inc
+
+* auto-zero held, latch in reset, bias running
+vphase phase_src 0 dc {vdd}
+rphase phase_src phase 500
+vlclk lclk 0 dc 0
+vpd pd 0 dc 0
+xdut vdd_m 0 sense_p sense_n pd code0 code1 code2 phase lclk dec biasok sylis_core
+xdec_load dec 0 0 vdd_m vdd_m dec_buf sky130_fd_sc_hd__buf_1
+xbiasok_load biasok 0 0 vdd_m vdd_m biasok_buf sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+noise v(xdut.xpre.gp, xdut.xpre.gn) vctl dec 20 1k 10g
+setplot noise2
+let sampled_uv = sqrt(onoise_total^2)*1e6
+echo "sampled_uv = $&sampled_uv"
+setplot noise1
+* 20 points a decade from 1 kHz put 10 MHz at index 80
+let f_check = frequency[80]/10e6
+if abs(f_check - 1) < 0.01
+  let density_nv = onoise_spectrum[80]*1e9
+  echo "density_nv = $&density_nv"
+else
+  echo "no noise point at 10 MHz, density not printed"
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt sylis_core VDD VSS SENSE_P SENSE_N PD CODE0 CODE1 CODE2 PHASE LCLK DEC BIASOK
+
+* reference and threshold
+xbias VDD VSS PD IB_PRE IB_ST2 IB_DAC BIASOK sylis_bias
+xdac VDD VSS PD SENSE_P SENSE_N CODE0 CODE1 CODE2 IB_DAC VTH SNP sylis_dac
+
+* phase generator
+xphase VDD VSS PHASE LCLK AZ1 AZ1_B AZ2 AZ2_B SAZ_B CMP_B LCLK_L sylis_phase
+
+* comparator chain
+xpre VDD VSS PD SENSE_P VTH SNP IB_PRE AZ1 AZ1_B SAZ_B CMP_B PRE_P PRE_N sylis_preamp
+xst2 VDD VSS PD PRE_P PRE_N IB_ST2 AZ2 AZ2_B LAT_P LAT_N sylis_stage2
+xlatch VDD VSS LAT_P LAT_N LCLK_L DEC sylis_latch
+
+* wiring between blocks
+* bias lines run about 100 um, the plate paths about 40 um, the phase
+* lines about 60 um to the switches they drive
+cw_ibpre IB_PRE VSS 8f
+cw_ibst2 IB_ST2 VSS 8f
+cw_ibdac IB_DAC VSS 6f
+cw_vth VTH VSS 4f
+cw_snp SNP VSS 4f
+cw_prep PRE_P VSS 3f
+cw_pren PRE_N VSS 3f
+cw_latp LAT_P VSS 2f
+cw_latn LAT_N VSS 2f
+cw_az1 AZ1 VSS 6f
+cw_az1b AZ1_B VSS 6f
+cw_az2 AZ2 VSS 6f
+cw_az2b AZ2_B VSS 6f
+cw_saz SAZ_B VSS 6f
+cw_cmp CMP_B VSS 6f
+cw_lclk LCLK_L VSS 4f
+cw_dec DEC VSS 4f
+cw_biasok BIASOK VSS 4f
+.ends sylis_core

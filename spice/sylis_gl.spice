@@ -1,0 +1,30 @@
+.subckt sylis_gl VDD VSS SENSE_P SENSE_N CLK PD CODE0 CODE1 CODE2 FLAG READY
+
+xcore VDD VSS SENSE_P SENSE_N PD CODE0 CODE1 CODE2 PHASE LCLK DEC BIASOK sylis_core
+
+* sequencer inputs
+xin_clk CLK VSS VSS VDD VDD clk_in sky130_fd_sc_hd__buf_1
+xin_pd PD VSS VSS VDD VDD pd_in sky130_fd_sc_hd__buf_1
+xin_biasok BIASOK VSS VSS VDD VDD biasok_in sky130_fd_sc_hd__buf_1
+xin_dec DEC VSS VSS VDD VDD dec_in sky130_fd_sc_hd__buf_1
+cw_clk_in clk_in VSS 2f
+cw_pd_in pd_in VSS 2f
+cw_biasok_in biasok_in VSS 2f
+cw_dec_in dec_in VSS 2f
+
+* sequencer
+xseq clk_in pd_in biasok_in dec_in phase_a lclk_a flag_a ready_a VDD VSS sylis_seq_cells
+cw_phase_a phase_a VSS 2f
+cw_lclk_a lclk_a VSS 2f
+cw_flag_a flag_a VSS 2f
+cw_ready_a ready_a VSS 2f
+
+* sequencer outputs
+xout_phase phase_a VSS VSS VDD VDD PHASE sky130_fd_sc_hd__buf_2
+xout_lclk lclk_a VSS VSS VDD VDD LCLK sky130_fd_sc_hd__buf_2
+xout_flag flag_a VSS VSS VDD VDD FLAG sky130_fd_sc_hd__buf_4
+xout_ready ready_a VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_4
+cw_phase PHASE VSS 5f
+cw_lclk LCLK VSS 5f
+
+.ends sylis_gl
