@@ -16,6 +16,8 @@ xbiasok_load biasok 0 0 vdd_m vdd_m biasok_buf sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+* the input source only names the analysis, the figures are output noise
+alter @vctl[acmag] = 1
 noise v(xdut.xpre.gp, xdut.xpre.gn) vctl dec 20 1k 10g
 setplot noise2
 let sampled_uv = sqrt(onoise_total^2)*1e6

@@ -1,0 +1,137 @@
+sylis supply ramp with PD low, READY held until the bias has headroom
+.param tramp=2u
+.csparam tramp={tramp}
+.csparam vdd_end={vdd}
+.include $ROOT/spice/sylis_core.spice
+.include $ROOT/spice/sylis_gl.spice
+.include $ROOT/build/rtl/sylis_seq_cells.spice
+.include $ROOT/benches/lib/strap.inc
+xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis_gl
+
+* supply ramp from 0 V, then held
+vsup supply 0 pwl(0 0 {tramp} {vdd})
+rsup supply pad 0.2
+
+* the clock and the code pins are scaled by the ramping supply, because a pin above VDD
+* would forward-bias the input junctions
+vclk_unit clk_unit 0 pulse(0 1 25n 0.3n 0.3n 24.7n 50n)
+bclk clk_src 0 v = v(supply)*v(clk_unit)
+rclk clk_src clk 500
+
+* code 4
+vcode0 code0_src 0 dc 0
+vcode1 code1_src 0 dc 0
+bcode2 code2_src 0 v = v(supply)
+rcode0 code0_src code0 1k
+rcode1 code1_src code1 1k
+rcode2 code2_src code2 1k
+
+* PD low throughout
+vpd pd_src 0 dc 0
+rpd pd_src pd 1k
+cpd pd 0 0.3p
+
+* output loads
+xflag_load flag 0 0 vdd_m vdd_m flag_b sky130_fd_sc_hd__inv_1
+xready_load ready 0 0 vdd_m vdd_m ready_b sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(supply) v(vdd_m) v(pad) v(core) v(tsense) v(clk) v(flag) v(ready) v(xdut.biasok)
+save v(xdut.xcore.xbias.sense) v(xdut.xcore.xbias.head_b) v(xdut.xseq.reset_n) v(xdut.ready_a) v(xdut.clk_in)
+
+* temperature and strap resistance at 0 V, then twice the threshold on the strap
+alter vctl dc = 10m
+op
+let temp_c = 27 + (v(tsense) - 1)/0.01
+let rstrap = (v(pad) - v(core))/10m
+let thr = 4m*(temp_c + 273.15)/300
+let current = 2*thr/rstrap
+alter vctl dc = $&current
+let drop_mv = 2*thr*1000
+echo "strap drop $&drop_mv mV at $&temp_c C"
+setplot const
+
+* check every 0.25 us until READY and BIASOK are both high
+let period = 50n
+let step = 5*period
+let tstop = tramp + 6u
+let half_end = 0.5*vdd_end
+let tnext = step + 3n
+let checks = 0
+let last = floor((tstop - tnext)/step)
+let is_ready = 0
+stop when time > $&tnext
+tran 0.1n $&tstop
+while checks < last
+  let n = length(time)
+  let half = 0.5*v(vdd_m)[n-1]
+  if v(vdd_m)[n-1] > half_end
+    if v(ready)[n-1] > half
+      if v(xdut.biasok)[n-1] > half
+        let is_ready = 1
+        break
+      end
+    end
+  end
+  let tnext = tnext + step
+  delete all
+  stop when time > $&tnext
+  resume
+  let checks = checks + 1
+end
+
+* on to the falling edge after READY
+if is_ready > 0.5
+  let tnext = tnext + 2*period
+  delete all
+  stop when time > $&tnext
+  resume
+end
+
+let ok_level = v(xdut.biasok) - 0.5*v(vdd_m)
+let ready_level = v(ready) - 0.5*v(vdd_m)
+let biasok_high = v(xdut.biasok)[length(time)-1] - 0.5*v(vdd_m)[length(time)-1]
+
+* READY high with BIASOK low, once the supply can hold a logic level
+let live = v(vdd_m) gt 0.5
+let early = live and (ready_level gt 0) and (ok_level lt 0)
+let early_ready = vecmax(early)
+echo "early_ready = $&early_ready"
+
+if biasok_high > 0
+  meas tran t_biasok when ok_level=0 rise=last
+  meas tran vdd_biasok find v(vdd_m) at=t_biasok
+  let biasok_vdd = vdd_biasok
+  echo "biasok_vdd = $&biasok_vdd"
+else
+  echo "BIASOK never rose"
+end
+
+if is_ready > 0.5
+  meas tran t_ready when ready_level=0 rise=last
+  meas tran vdd_ready find v(vdd_m) at=t_ready
+  let t_first = t_ready + 3n
+  let t_next = t_ready + period + 3n
+  meas tran flag_first find v(flag) at=$&t_first
+  meas tran flag_next find v(flag) at=$&t_next
+  let ready_vdd = vdd_ready
+  let ready_us = t_ready*1e6
+  let ready_after_biasok_us = (t_ready - t_biasok)*1e6
+  let wrong_first_flag = 0
+  if flag_first < 0.5*vdd_ready
+    let wrong_first_flag = 1
+  end
+  if flag_next < 0.5*vdd_ready
+    let wrong_first_flag = 1
+  end
+  echo "ready_vdd = $&ready_vdd"
+  echo "ready_us = $&ready_us"
+  echo "ready_after_biasok_us = $&ready_after_biasok_us"
+  echo "wrong_first_flag = $&wrong_first_flag"
+else
+  echo "READY never rose, no ready figures"
+end
+rusage time
+.endc
+.end
