@@ -10,8 +10,8 @@ include rtl/rtl.mk
 
 # the channel at typical: code 4 trip point and the flag sequence of the trip bench
 channel: rtl
-	signoff sim signoff/sylis.toml trip --corner tt | tee build/channel_tt.txt
-	@grep -h -E "^ramp step|READY after" build/signoff/sylis.sim.trip/spec/trip/tt/run.log
+	signoff sim signoff/sylis.toml trip --corner tt --samples 0
+	@grep -h -E "^READY after|^trip_mv|^ramp step" build/signoff/sylis.sim.trip/spec/trip/tt/run.log
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -32,3 +32,24 @@ sizing: tables
 
 clean:
 	rm -rf build
+
+# review runs at the corners and crossings the design review names, outside CI
+REVIEW_RUNS := \
+	headroom:ff_hot:vdd=1.62 headroom:ss_cold:vdd=1.98 \
+	settling:tt settling:ss_cold settling:ff_hot \
+	fbswitch:ss_cold fbswitch:tt \
+	chain:tt chain:ss_cold chain:ff_hot \
+	dac:tt dac:ss_cold dac:ff_hot \
+	phase:tt phase:ss_cold phase:ff_hot \
+	bias_pd:ff_hot seq_cosim:tt seq_gl:ff_hot ramp:ss_cold
+
+.PHONY: review
+review: rtl
+	@mkdir -p build/review
+	@for run in $(REVIEW_RUNS); do \
+	  IFS=: read bench corner at <<< "$$run"; \
+	  out=build/review/$$bench.$$corner$${at:+.$$at}.txt; \
+	  echo "signoff sim $$bench --corner $$corner $${at:+--at $$at}"; \
+	  signoff sim signoff/sylis.toml $$bench --corner $$corner --samples 0 $${at:+--at $$at} > $$out 2>&1 || { cat $$out; exit 1; }; \
+	  head -n 2 $$out; \
+	done

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 6 ns stage time constants, AZ2 opened 1.3 time constants after AZ1, so up to 62% of the preamplifier's release residue was never stored, and a longer wait left a 6 ns compare window with 23% of A1*A2.
+     - serious
+     - Stage output time constants of about 4 ns, AZ1 closed for 21 ns, AZ2 released 8 ns after AZ1, a 15 ns compare window, latch sigma of 5 mV or less.
+     - offset bench (30 samples at tt), and the settling review run, which prints the settled fraction s and the residue at AZ2 release at every corner.
+   * - 2
+     - At ss, -40 C the residual offset was 13.5% of the 3.11 mV cold threshold and the linear trip stack reached 30.5%.
+     - serious
+     - The fixes of case 1 bring the offset term to 9 to 13%.
+     - trip bench at ss_cold with 10 samples.
+   * - 3
+     - The feedback switches were off at ss, 1.62 V, -40 C, and a 350 ohm rule sized them for a stiff output.
+     - serious
+     - A pfet_01v8_lvt feedback switch (L 0.35 um, W 6.5 um) with a minimum nfet beside it, sized for 2 kohm or less at the ss_cold stored level.
+     - fbswitch review run at ss_cold and tt, and the stability bench at every corner.
+   * - 4
+     - A 0.8 V load drop became 1.06 V at 125 C, so the stored level fell to 0.56 V at ff, 1.62 V and the tails lost their headroom.
+     - serious
+     - A PTAT load drop of 0.55 V at 27 C.
+     - headroom review run at ff_hot with 1.62 V and at ss_cold with 1.98 V, which prints the stored level, each tail VDS and A1*A2.
+   * - 5
+     - A decision made on the last edge of the wake hold could reach FLAG with READY high.
+     - serious
+     - LCLK holds the latch in reset through the wake count. The first decision is made at the edge that ends the first full compare phase.
+     - wake bench at zero drop and at twice the threshold, and the co-simulation review run, which prints the READY edge. The Icarus check of the exact cycle belongs to the logic bench, which is not built yet. The wake row runs no mismatch samples, so the two signs of latch offset are not yet covered.
+   * - 6
+     - A supply ramp with PD low, a PD pulse shorter than a clock period, or PD toggled with the clock stopped left the sequencer unreset.
+     - serious
+     - PD, or BIASOK low, resets every sequencer flop asynchronously, and the release passes a two-flop synchroniser.
+     - ramp review run (whole macro, sequencer as kit cells, VDD ramp with PD low). The Icarus reset bench is not built yet and stands on the pending list.
+   * - 7
+     - The start-up injected into the power-down clamp through the whole sleep.
+     - serious
+     - PD disables the start-up and its detector. The start-up senses a mirrored copy of the loop current.
+     - powerdown bench at ff_hot, which prints the start-up branch current, and the startup bench from PD falling and from a supply ramp at every corner.
+   * - 8
+     - The benches ended before the wake count, and paying the wake in every run did not fit the CI time.
+     - serious
+     - Benches that judge FLAG or READY run the whole macro and pay the wake. The analog-chain benches run sylis_core with the phase clock fed from the bench.
+     - trip bench, which prints the CPU seconds per simulated microsecond in the wake and while comparing.
+   * - 9
+     - The latency bench stepped the strap at the best clock phase.
+     - serious for the bench
+     - Steps at 30 to 50 ns after a decision, 2 ns apart, in one run, worst reported.
+     - latency bench at every corner.
+   * - 10
+     - The VTH plate lagged the SENSE_N plate, so common-mode ripple became a differential error.
+     - stretch row
+     - SENSE_N reaches its plate through a replica of the tap string and tree, so both plate paths match at every code.
+     - ripple bench at code 1 with the ripple at four phases to CLK, at every corner.
+   * - 11
+     - The noise estimate missed 150 uV at ff, 125 C.
+     - stretch row
+     - All three terms are budgeted. The row prints its miss.
+     - noise bench at every corner, from .noise plus the sampled kT/C, reported as an estimate.
+   * - 12
+     - On a slow supply ramp with PD low, BIASOK rose near VDD = 1 V, and READY followed while the preamplifier had no headroom.
+     - serious
+     - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference and which PD disables, is ANDed into BIASOK.
+     - startup bench (BIASOK on a 1 us ramp) and the ramp review run.
+   * - 13
+     - The trip and latency rows are bound to the extracted circuit, and can pass on the schematic with no layout.
+     - serious
+     - The drawn preamplifier, its configuration of kind analog and benches that include the extracted netlist are later work. A clock-to-gate coupling imbalance of 0.11 fF uses the whole 0.2 mV charge budget, so it must be budgeted with the floorplan.
+     - not covered yet. The layout and extraction stand on the pending list.
