@@ -35,5 +35,7 @@ let idd_ua = (i_supply + i_sense)*1e6
 let sense_ua = i_sense*1e6
 echo "sense line current $&sense_ua uA"
 echo "idd_ua = $&idd_ua"
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

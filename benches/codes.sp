@@ -82,5 +82,7 @@ if missing < 0.5
 else
   echo "$&missing codes found no trip point, code error not printed"
 end
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

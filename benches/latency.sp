@@ -88,5 +88,7 @@ if missed < 0.5
 else
   echo "$&missed trials went wrong, latency not printed"
 end
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

@@ -31,5 +31,7 @@ if abs(f_check - 1) < 0.01
 else
   echo "no noise point at 10 MHz, density not printed"
 end
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

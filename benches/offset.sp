@@ -51,5 +51,7 @@ if flagged > 0.5
 else
   echo "no decision above threshold in the search range, offset not printed"
 end
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

@@ -32,5 +32,7 @@ let startup = abs(@m.xdut.xcore.xbias.xmleak2.msky130_fd_pr__pfet_01v8_lvt[id]) 
 meas tran i_startup avg startup from=2u to=3u
 let startup_na = i_startup*1e9
 echo "startup_na = $&startup_na"
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

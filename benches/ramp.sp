@@ -1,5 +1,5 @@
 sylis supply ramp with PD low, READY held until the bias has headroom
-.param tramp=2u
+.param tramp=20u
 .csparam tramp={tramp}
 .csparam vdd_end={vdd}
 .include $ROOT/spice/sylis_core.spice
@@ -12,8 +12,8 @@ xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis_gl
 vsup supply 0 pwl(0 0 {tramp} {vdd})
 rsup supply pad 0.2
 
-* the clock and the code pins are scaled by the ramping supply, because a pin above VDD
-* would forward-bias the input junctions
+* the clock and the code pins are scaled by the ramping supply, because a pin driven
+* above VDD would forward-bias the input junctions
 vclk_unit clk_unit 0 pulse(0 1 25n 0.3n 0.3n 24.7n 50n)
 bclk clk_src 0 v = v(supply)*v(clk_unit)
 rclk clk_src clk 500
@@ -38,7 +38,6 @@ xready_load ready 0 0 vdd_m vdd_m ready_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(supply) v(vdd_m) v(pad) v(core) v(tsense) v(clk) v(flag) v(ready) v(xdut.biasok)
-save v(xdut.xcore.xbias.sense) v(xdut.xcore.xbias.head_b) v(xdut.xseq.reset_n) v(xdut.ready_a) v(xdut.clk_in)
 
 * temperature and strap resistance at 0 V, then twice the threshold on the strap
 alter vctl dc = 10m
@@ -50,23 +49,26 @@ let current = 2*thr/rstrap
 alter vctl dc = $&current
 let drop_mv = 2*thr*1000
 echo "strap drop $&drop_mv mV at $&temp_c C"
-setplot const
 
-* check every 0.25 us until READY and BIASOK are both high
+* the loop variables must live in the constant plot to be seen from the transient
+setplot const
 let period = 50n
 let step = 5*period
 let tstop = tramp + 6u
-let half_end = 0.5*vdd_end
 let tnext = step + 3n
 let checks = 0
 let last = floor((tstop - tnext)/step)
 let is_ready = 0
+
+* steps are capped at 1 ns, which gives the figures of 0.1 ns for a quarter of the CPU
 stop when time > $&tnext
-tran 0.1n $&tstop
+tran 0.1n $&tstop 0 1n
+
+* every 0.25 us until READY and BIASOK are both high
 while checks < last
   let n = length(time)
   let half = 0.5*v(vdd_m)[n-1]
-  if v(vdd_m)[n-1] > half_end
+  if v(vdd_m)[n-1] > 0.5*vdd_end
     if v(ready)[n-1] > half
       if v(xdut.biasok)[n-1] > half
         let is_ready = 1
@@ -81,7 +83,7 @@ while checks < last
   let checks = checks + 1
 end
 
-* on to the falling edge after READY
+* on past the falling edge after READY
 if is_ready > 0.5
   let tnext = tnext + 2*period
   delete all
@@ -89,17 +91,20 @@ if is_ready > 0.5
   resume
 end
 
-let ok_level = v(xdut.biasok) - 0.5*v(vdd_m)
-let ready_level = v(ready) - 0.5*v(vdd_m)
-let biasok_high = v(xdut.biasok)[length(time)-1] - 0.5*v(vdd_m)[length(time)-1]
-
-* READY high with BIASOK low, once the supply can hold a logic level
-let live = v(vdd_m) gt 0.5
-let early = live and (ready_level gt 0) and (ok_level lt 0)
+* READY against BIASOK, both read at half the final supply because below about 1 V
+* every logic node sits near 0.6 VDD
+let high = 0.5*vdd_end
+let biasok_low = v(xdut.biasok) lt high
+let early = (v(ready) gt high) and biasok_low
 let early_ready = vecmax(early)
+let ready_low_ok = vecmax(v(ready)*biasok_low)
+echo "highest READY with BIASOK low $&ready_low_ok V"
 echo "early_ready = $&early_ready"
 
-if biasok_high > 0
+let n = length(time)
+let ok_level = v(xdut.biasok) - 0.5*v(vdd_m)
+let ready_level = v(ready) - 0.5*v(vdd_m)
+if ok_level[n-1] > 0
   meas tran t_biasok when ok_level=0 rise=last
   meas tran vdd_biasok find v(vdd_m) at=t_biasok
   let biasok_vdd = vdd_biasok
@@ -108,29 +113,30 @@ else
   echo "BIASOK never rose"
 end
 
+* first decision, with READY and at the next falling edge
 if is_ready > 0.5
   meas tran t_ready when ready_level=0 rise=last
   meas tran vdd_ready find v(vdd_m) at=t_ready
   let t_first = t_ready + 3n
-  let t_next = t_ready + period + 3n
+  let t_second = t_ready + period + 3n
   meas tran flag_first find v(flag) at=$&t_first
-  meas tran flag_next find v(flag) at=$&t_next
-  let ready_vdd = vdd_ready
-  let ready_us = t_ready*1e6
-  let ready_after_biasok_us = (t_ready - t_biasok)*1e6
+  meas tran flag_second find v(flag) at=$&t_second
   let wrong_first_flag = 0
   if flag_first < 0.5*vdd_ready
     let wrong_first_flag = 1
   end
-  if flag_next < 0.5*vdd_ready
+  if flag_second < 0.5*vdd_ready
     let wrong_first_flag = 1
   end
+  let ready_vdd = vdd_ready
+  let ready_us = t_ready*1e6
+  let ready_after_biasok_us = (t_ready - t_biasok)*1e6
   echo "ready_vdd = $&ready_vdd"
   echo "ready_us = $&ready_us"
   echo "ready_after_biasok_us = $&ready_after_biasok_us"
   echo "wrong_first_flag = $&wrong_first_flag"
 else
-  echo "READY never rose, no ready figures"
+  echo "READY never rose with BIASOK high, no ready figures"
 end
 rusage time
 .endc

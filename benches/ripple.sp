@@ -50,5 +50,7 @@ while quarter < 4
   let quarter = quarter + 1
 end
 echo "false_trips = $&false_trips"
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

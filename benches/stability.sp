@@ -65,5 +65,7 @@ let phase_margin_deg = 180 + real(crossing)
 echo "loop_gain_dc = $&dc_gain"
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

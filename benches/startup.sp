@@ -75,5 +75,7 @@ echo "iref_ua = $&iref_ua"
 echo "ipre_ua = $&ipre_ua"
 echo "ist2_ua = $&ist2_ua"
 echo "idd_ua = $&idd_ua"
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

@@ -80,5 +80,7 @@ if wrong < 0.5
 else
   echo "a first decision was wrong, wake time not printed"
 end
+* analysis time for the bench's CPU record
+rusage time
 .endc
 .end

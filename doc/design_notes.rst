@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each design failure met while the channel was built is kept here with its cause and fix. Figures name the bench and corner of the ``signoff sim`` run that showed them.
+
+Channel
+-------
+
+Trip point grew with the code
+   The first codes run at tt gave trip points of 0 to 7.44 mV for codes 0 to 7, a slope 6.3% above 1 mV a code, and a worst error of 0.44 mV against the 0.5 mV of the function_tt row. The DAC step itself was 1.003 mV (dac bench, tt). The VTH plate is driven through k units of the tap string and three tree switches, the SENSE_N plate through one dummy unit and three switches. The compare-switch kick on the VTH plate therefore decayed with a time constant of up to 3.1 ns against 1.2 ns, and the unsettled part still weighted the decision, so the threshold grew with the string resistance. The dummy unit was replaced by a full replica of the string and of the tap tree, carrying no current, so both plates see the same resistance and kick at every code. The codes bench at tt then gave a worst error of 0.029 mV, and the offset bench at tt with 30 samples dropped from a 3 sigma spread of -1.10 to 0.96 mV to -0.27 to 0.33 mV.
+
+Co-simulation time reversal
+   The trip bench at tt failed with "time reversal ... in Icarus Shim VPI" at every clock edge once the comparator was active. ngspice backs up by 5 to 8 ps after a rejected time step, and the shim reports any backup longer than one tick of the Verilog time precision, which was 1 ps. The sequencer and its wrapper now use a precision of 100 ps. The digital edges are placed to 100 ps, which is small against the 4 ns and 8 ns phase delays.
+
+Control variable hid a node
+   In the benches' control scripts a variable named ``ready`` hid the node vector ``ready``, so ``v(ready)[n-1]`` indexed a scalar and every trip run failed. The variable is now ``is_ready``.
+
+Blocks
+------
+
+Latch repeated its last decision
+   The NAND set-reset gates loaded the two regenerating nodes unequally depending on the stored state, so the latch kept its previous decision at small inputs. Each regenerating node now drives a kit inverter, and the set-reset latch is made of NOR gates.
+
+Latch offset
+   The first StrongARM latch had an offset sigma of about 25 mV. With its inputs reset to VDD the input pair runs at a large overdrive, where its current-factor mismatch dominates. The input pair was enlarged to W 16 um, L 1 um, the cross-coupled pairs to W 4 um, L 0.5 um, and the tail was made weaker, which gave about 4.6 mV over 10 samples at tt.
+
+Feedback switch too weak
+   With W 3 um the pfet_01v8_lvt feedback switch reached 3.6 kohm at the ss_cold stored level. It was widened to 6.5 um (1.23 kohm from the switch table at ss_cold).
+
+Stage 2 output storage drifted
+   At ff_hot the latch-side level held by the stage 2 reset switches leaked by about 10% over 150 ns, which gave a settled fraction above 1. The reset switches were lengthened to L 0.5 um.
+
+Phase generator nets merged
+   An internal node ``az1`` and the port ``AZ1`` were one net, because ngspice ignores case, and AZ1 only reached 0.24 V. The internal gate nodes were renamed.
+
+AZ2 delay spread
+   The AZ2 delay varied by a factor of 2.3 between ss_cold and ff_hot, because slow falling edges met restoring inverters whose threshold rises at ss. Every slow edge is now a rising one, and the restoring inverters are PMOS-heavy so that their threshold offsets the slower RC at ss. The spread fell to 1.55 (phase bench: 10.6 ns at ss_cold, 6.9 ns at ff_hot).
+
+Phase generator leakage
+   With L 0.15 um logic the phase generator leaked 2.6 uA in its held state at ff_hot. Its short devices were moved to L 0.2 um (18 nA). Four pull-up devices of the AZ gates are still at L 0.15 um, which the sizing report lists.
+
+Start-up never injected
+   A long-L NMOS leaker stack gated from PD kicked the start-up sense node above the logic threshold at wake, and its distributed RC was slow. The start-up now compares two NMOS copies of the loop current against a PMOS leaker, with the sense node clamped to VDD in power-down.
+
+No usable leaker at ss
+   A single minimum NMOS leaker passed 3 to 6 uA, and the kit's ss model of W 0.42 um, L 20 um fails with "Pclm not positive" for both standard devices. Two pfet_01v8_lvt devices in series (W 0.42 um, L 20 um) are used instead, 0.3 to 1.1 uA over the corners.
+
+False BIASOK on a supply ramp
+   On a 1 us ramp the leaker is off below about 1 V, so the sense node read "running" and BIASOK rose at 1.0 to 1.3 V at ss_cold. The LVT leaker and a 140 fF gate capacitor from the sense node to VDD fixed it.
+
+BIASOK without preamplifier headroom
+   A reference that is nearly supply-independent passes half its current long before the preamplifier can work. A headroom detector, a 1 uA replica of one preamplifier half in unity feedback whose tail VDS is compared with a PTAT reference of about 0.16 V, is ANDed into BIASOK and disabled by PD. On the startup bench's 1 us ramp BIASOK now rises at VDD = 1.79 V at tt and 1.62 V at ss_cold.
+
+False steps on mirror currents
+   Trapezoidal integration put false steps of up to 7% on the bias block's output currents. Its block benches use Gear integration.
+
+Sequencer mapped to low-power cells
+   Yosys chose lpflow isolation cells, which carry extra supply pins that the cell netlist does not wire. They are excluded with ``-dont_use``.
+
+Open points
+-----------
+
+Input noise (stretch row)
+   The noise bench at tt estimates 212 uV against the 150 uV of the stretch row. The integrated gate noise in the auto-zero phase is 202 uV, above the 93 uV of the sampled kT/C of the two input capacitors, because the loop integrates the load and switch noise over its whole bandwidth. The estimate takes the larger of the two terms and adds 66 uV of compare-phase noise over two 4 ns poles. No attempt to meet the row has been made yet.
+
+Sizing report
+   The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.
+
+Bias current
+   The reference and its two detectors draw about 5.6 uA against the 3 uA of the current budget, and I_REF is 0.963 uA at tt, so the mirror outputs are 4% below nominal. The active current row is met with margin (active bench, tt).
