@@ -1,0 +1,95 @@
+# SYLIS
+
+SYLIS is a built-in supply-current monitor macro on SKY130. It senses the current in a 1.8 V supply strap by the strap's own resistance, a 1 ohm run of met5, and raises FLAG within two cycles of a 20 MHz compare clock when the millivolt drop across the strap exceeds a threshold set by three static code pins (1 mV a step at 27 C). The threshold is a PTAT current from a beta-multiplier reference through a string of res_high_po units, so it rises with temperature as the metal strap does. The comparator is auto-zeroed every cycle: an NMOS-input preamplifier with input offset storage, a second stage with output offset storage and a StrongARM latch. A SystemVerilog sequencer counts the wake-up after the power-down pin PD falls, runs the auto-zero and compare phases, and raises READY with the first valid decision.
+
+## Block diagram
+
+```
+ pad ──R 1 ohm met5── core rail                  CLK   PD
+  │                      │                        │     │
+SENSE_P               SENSE_N                 ┌───┴─────┴────┐
+  │  ┌──────────┐        │                    │  sylis_seq   │──► FLAG, READY
+  ├──┤sylis_dac ├─VTH──┐ │                    │  (d_cosim)   │◄── BIASOK
+  │  │ + replica├─SNP─┐│ │                    └──┬────────▲──┘
+  │  └────┬─────┘     ▼▼ ▼                  PHASE│     DEC│
+  │   IB_DAC     ┌──────────────┐  ┌────────┐  ┌──┴───────┴─┐
+  │  ┌─────────┐ │ sylis_preamp ├─►│ stage2 ├─►│ sylis_latch │
+  │  │sylis_bias├►│ IOS, switches│  │  OOS   │  └──────▲──────┘
+  │  └─────────┘ └──────▲───────┘  └───▲────┘         │ LCLK_L
+  └── (SENSE_P also feeds the plates)  │               │
+                 AZ1, SAZ_B, CMP_B     AZ2 ─── sylis_phase
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| sylis_bias | spice/sylis_bias.spice | beta multiplier (K = 8), start-up, power-down clamps, mirrors, BIASOK with a headroom detector |
+| sylis_dac | spice/sylis_dac.spice | 7-unit tap string, NMOS sink, PMOS tap tree, replica string and tree for SENSE_N |
+| sylis_preamp | spice/sylis_preamp.spice | NMOS pair, res_high_po loads, 1 pF MIM input capacitors, sense, compare and feedback switches |
+| sylis_stage2 | spice/sylis_stage2.spice | NMOS pair, resistor loads, MIM output capacitors, reset switches |
+| sylis_latch | spice/sylis_latch.spice | StrongARM latch with a set-reset latch |
+| sylis_phase | spice/sylis_phase.spice | release delay, AZ2 delay, break-before-make, switch and latch clock drivers |
+| sylis_core | spice/sylis_core.spice | the six blocks above |
+| sylis | spice/sylis.spice | sylis_core and the sequencer in d_cosim, with kit buffers on every sequencer pin |
+| sylis_gl | spice/sylis_gl.spice | sylis_core and the sequencer synthesised to sky130_fd_sc_hd cells |
+| sylis_seq | rtl/sylis_seq.sv | reset synchroniser, wake count of 64, phase gating, FLAG and READY registers |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, tied at the pad end of the strap |
+| VSS | supply | ground |
+| SENSE_P | input | Kelvin line to the strap's pad end, carries the DAC current |
+| SENSE_N | input | Kelvin line to the strap's core end, carries no DC current |
+| CLK | input | 20 MHz compare clock |
+| PD | input | power-down, high while the chip sleeps |
+| CODE0 to CODE2 | input | static threshold code, 1 mV a step at 27 C, code 0 is zero threshold |
+| FLAG | output | high while the last decision found the drop above threshold, updated on the falling clock edge, low while READY is low |
+| READY | output | rises with the first valid FLAG after wake, low in power-down |
+
+## Results
+
+All figures are from the schematic (transistor netlists with estimated junction areas and wire loads, no layout extracted), from the `signoff run signoff/sylis.toml` made on 2026-12-23, which ended SIGNOFF OPEN. The worst value over the corners and samples that the row names is given.
+
+| Row | Limit | Result | Corners and samples | Source |
+|---|---|---|---|---|
+| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.913 to 1.151 | tt, ss_cold, ff_hot, 10 samples each | schematic |
+| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.28 to 0.29 mV | tt, 30 samples | schematic |
+| latency | at most 100 ns | 85.2 ns | tt, ss_cold, ff_hot | schematic |
+| wake | at most 5 us | 3.70 us | tt, ss_cold, ff_hot | schematic |
+| active_current | at most 170 uA | 106.5 uA | tt | schematic |
+| powerdown_current | at most 5 uA | 0.10 uA | ff_hot | schematic |
+| function | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 10 samples each | schematic |
+| function_tt | at most 0.5 mV | 0.029 mV | tt | schematic |
+| stability | at least 60 deg | 106.5 deg | tt, ss_cold, ff_hot | schematic |
+| startup | at most 2 us | 0.73 us | tt, ss_cold, ff_hot | schematic |
+| no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | schematic |
+| input_noise (stretch) | at most 150 uV | 252.5 uV, unmet | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C |
+| model_trip | within 0.3 mV | not built | | |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | |
+
+The trip point and latency rows are bound by the specification to the extracted preamplifier. The drawn preamplifier is not built yet, so these figures are schematic figures and the layout stands on the pending list. The rows and parts not yet built are listed with their reasons in signoff/pending, which CI prints.
+
+## Setting up and running
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off tool of the project, which judges every row. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The main job, the channel at the typical corner, builds the sequencer and runs the trip bench. It prints the code 4 trip point and the FLAG sequence of the ramp to twice the threshold and back:
+
+```
+make
+```
+
+The tests, first the Python tests of the project's own measurements and then `signoff run` on each configuration in signoff/:
+
+```
+make check
+```
+
+`make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+
+## Documents
+
+- doc/design_review.rst: the plan review's findings, their fixes and the runs that cover them.
+- doc/design_notes.rst: design failures with their cause and fix, and the open points.
+- doc/bench_cpu.rst: the CPU time of each bench in the last full run.
