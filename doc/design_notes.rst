@@ -57,6 +57,53 @@ False steps on mirror currents
 Sequencer mapped to low-power cells
    Yosys chose lpflow isolation cells, which carry extra supply pins that the cell netlist does not wire. They are excluded with ``-dont_use``.
 
+Review runs
+-----------
+
+The runs that the design review names were made with ``make review`` on 2026-12-23 (``signoff sim`` of each bench, no mismatch), on the circuits of the first full sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Figures
+   * - headroom
+     - ff_hot at 1.62 V
+     - stored level 0.945 V, tail VDS 0.314 V (preamplifier) and 0.308 V (stage 2), A1*A2 69.3
+   * - headroom
+     - ss_cold at 1.98 V
+     - stored level 1.537 V, tail VDS 0.728 V and 0.720 V, A1*A2 77.8
+   * - settling
+     - tt, ss_cold, ff_hot
+     - settled fraction s 0.947, 0.927 and 0.963, residue at AZ2 release below 0.01 uV
+   * - fbswitch
+     - ss_cold, tt
+     - feedback switch at most 1.53 kohm and 1.16 kohm around the stored level (1.19 V and 1.26 V)
+   * - chain
+     - tt, ss_cold, ff_hot
+     - no wrong decision at inputs down to 0.1 mV
+   * - dac
+     - tt, ss_cold, ff_hot
+     - step 1.003, 0.788 and 1.324 mV, plate time constants at code 4 of 2.16 and 2.16 ns (VTH and SNP) at tt
+   * - phase
+     - tt, ss_cold, ff_hot
+     - AZ2 released 8.1, 10.6 and 6.9 ns after AZ1, least break-before-make gap 0.67, 0.97 and 0.52 ns, 17.0, 15.5 and 19.3 uA
+   * - bias_pd
+     - ff_hot
+     - bias block 6.5 nA in power-down, start-up branch 0.38 nA
+   * - seq_cosim
+     - tt
+     - READY at 3.835 us with PD falling at 0.2 us, on the planned cycle, 0.88 CPU s per simulated us for the sequencer alone
+   * - seq_gl
+     - ff_hot
+     - synthesised sequencer as kit cells, READY on the same cycle as the RTL, 0.054 uA of leakage with PD high
+   * - ramp
+     - ss_cold
+     - VDD ramped from 0 to 1.62 V in 20 us with PD low: BIASOK at 1.24 V, READY 3.30 us later at 1.51 V, never before BIASOK, first FLAG correct at twice the threshold
+
+In the first full sign-off run, with eight runs sharing the machine, the trip bench's first sample took 20.1, 22.3 and 19.0 CPU seconds per simulated microsecond in the wake count at tt, ss_cold and ff_hot, and 43.3, 43.1 and 36.2 while comparing.
+
 Open points
 -----------
 
