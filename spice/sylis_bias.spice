@@ -4,7 +4,7 @@
 xpdinv PD VSS VSS VDD VDD pd_b sky130_fd_sc_hd__inv_1
 
 * beta multiplier, k = 8
-xmn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 1 ua, ic about 0.1
+xmn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/id 22.5 at 1 ua, edge of weak inversion
 xmn2_1 pb nb ns VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one of eight units
 xmn2_2 pb nb ns VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn2_3 pb nb ns VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -23,7 +23,7 @@ xru6 tap5 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 xru7 tap6 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 
 * tap tree
-xms0_0 SENSE_P code0_t lev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on at 1.62 v, under 1 kohm
+xms0_0 SENSE_P code0_t lev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm at ss, 1.62 v, -40 c
 xms0_1 tap1 code0_b lev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms0_2 tap2 code0_t lev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms0_3 tap3 code0_b lev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
