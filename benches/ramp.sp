@@ -1,6 +1,7 @@
 sylis supply ramp with PD low, READY held until the bias has headroom
-.param tramp=20u
+.param tramp=20u hold=0
 .csparam tramp={tramp}
+.csparam hold={hold}
 .csparam vdd_end={vdd}
 .include $ROOT/spice/sylis_core.spice
 .include $ROOT/spice/sylis_gl.spice
@@ -8,8 +9,12 @@ sylis supply ramp with PD low, READY held until the bias has headroom
 .include $ROOT/benches/lib/strap.inc
 xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis_gl
 
-* supply ramp from 0 V, then held
-vsup supply 0 pwl(0 0 {tramp} {vdd})
+* supply ramp from 0 V, then held; with hold=1 the bench freezes it where BIASOK
+* first rises, the limit of an arbitrarily slow ramp
+vramp ramp 0 pwl(0 0 {tramp} {vdd})
+vheld held 0 dc 0
+vfrozen frozen 0 dc 0
+bsup supply 0 v = v(frozen) > 0.5 ? v(held) : v(ramp)
 rsup supply pad 0.2
 
 * the clock and the code pins are scaled by the ramping supply, because a pin driven
@@ -65,9 +70,21 @@ stop when time > $&tnext
 tran 0.1n $&tstop 0 1n
 
 * every 0.25 us until READY and BIASOK are both high
+let frozen = 0
 while checks < last
   let n = length(time)
   let half = 0.5*v(vdd_m)[n-1]
+  if hold > 0.5
+    if frozen < 0.5
+      if v(xdut.biasok)[n-1] > half
+        let vheld = v(supply)[n-1]
+        alter vheld dc = $&vheld
+        alter vfrozen dc = 1
+        let frozen = 1
+        echo "supply held at $&vheld V once BIASOK rose"
+      end
+    end
+  end
   if v(vdd_m)[n-1] > 0.5*vdd_end
     if v(ready)[n-1] > half
       if v(xdut.biasok)[n-1] > half
