@@ -101,11 +101,19 @@ The runs that the design review names were made with ``make review`` on 2026-12-
    * - ramp
      - ss_cold
      - VDD ramped from 0 to 1.62 V in 20 us with PD low: BIASOK at 1.24 V, READY 3.30 us later at 1.51 V, never before BIASOK, first FLAG correct at twice the threshold
+   * - ramp
+     - tt and ff_hot
+     - the same ramp to 1.8 and 1.98 V: BIASOK at 1.12 and 1.44 V, READY at 1.42 and 1.76 V, first FLAG correct
 
 In the first full sign-off run, with eight runs sharing the machine, the trip bench's first sample took 20.1, 22.3 and 19.0 CPU seconds per simulated microsecond in the wake count at tt, ss_cold and ff_hot, and 43.3, 43.1 and 36.2 while comparing.
 
 Open points
 -----------
+
+First decision at a low supply (open)
+   The ramp bench holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp with PD low. At tt the supply was held at 1.125 V and the first two flags at twice the threshold were correct. At ss_cold it was held at 1.24 V, READY rose 3.35 us later and FLAG stayed low, which is wrong. On 20 us ramps to a fixed final supply at ss_cold, the first flag was wrong at 1.3 V and correct at 1.4 V and 1.5 V. At ff_hot BIASOK rose briefly at 0.93 V, the bench held the supply there, and READY never rose.
+
+   The comparator chain is not what fails. At ss_cold and 1.3 V the chain bench (ideal phase timing) decided every input correctly and the headroom run gave tail VDS of 0.19 V and A1*A2 of 64. The phase generator did fail there: its restoring inverters slow down at low supply, so AZ1 closed at 15.2 ns, AZ2 opened at 41.8 ns and the compare switches closed at 47.3 ns, which leaves 2.7 ns of compare before the decision (phase bench, ss_cold at 1.3 V). The headroom detector models only the preamplifier tail and releases too early for the phase generator. Its PTAT reference cannot simply be raised, because that also raises its release at ff_hot, 1.44 V on the 20 us ramp against the 1.62 V lowest supply. A release condition that tracks the logic's threshold voltages, or phase delays that hold at low supply, is needed. The row stands on the pending list and no attempt to meet it has been made yet.
 
 Input noise (stretch row)
    The noise bench at tt estimates 212 uV against the 150 uV of the stretch row. The integrated gate noise in the auto-zero phase is 202 uV, above the 93 uV of the sampled kT/C of the two input capacitors, because the loop integrates the load and switch noise over its whole bandwidth. The estimate takes the larger of the two terms and adds 66 uV of compare-phase noise over two 4 ns poles. No attempt to meet the row has been made yet.

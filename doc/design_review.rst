@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - A supply ramp with PD low, a PD pulse shorter than a clock period, or PD toggled with the clock stopped left the sequencer unreset.
      - serious
      - PD, or BIASOK low, resets every sequencer flop asynchronously, and the release passes a two-flop synchroniser.
-     - ramp review run (whole macro, sequencer as kit cells, VDD ramp with PD low). The Icarus reset bench is not built yet and stands on the pending list.
+     - ramp bench (whole macro, sequencer as kit cells, VDD ramp with PD low) at every corner. The Icarus reset bench is not built yet and stands on the pending list.
    * - 7
      - The start-up injected into the power-down clamp through the whole sleep.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - On a slow supply ramp with PD low, BIASOK rose near VDD = 1 V, and READY followed while the preamplifier had no headroom.
      - serious
      - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference and which PD disables, is ANDed into BIASOK.
-     - startup bench (BIASOK on a 1 us ramp) and the ramp review run.
+     - startup bench (BIASOK on a 1 us ramp), and the project's own rows on the ramp bench (whole macro, sequencer as kit cells) at every corner: ramp_early_ready and ramp_first_flag on a 20 us ramp, which pass, and ramp_hold_first_flag with the supply held where BIASOK first rises, which fails at ss_cold and ff_hot and stands on the pending list. The fix is therefore incomplete.
    * - 13
      - The trip and latency rows are bound to the extracted circuit, and can pass on the schematic with no layout.
      - serious

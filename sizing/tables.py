@@ -45,19 +45,28 @@ def kit_lib():
     return path
 
 
+def deck_head(title, corner, lib):
+    return [f"{title} at {corner['name']}",
+            f".lib {lib} {corner['process']}",
+            f".temp {corner['temp']}"]
+
+
+def device_line(inst, pins, device, length):
+    ad = 0.29 * WIDTH
+    pd = 2 * (WIDTH + 0.29)
+    return (f"{inst} {pins} sky130_fd_pr__{device} w={WIDTH} l={length} "
+            f"ad={ad:.3f} as={ad:.3f} pd={pd:.3f} ps={pd:.3f}")
+
+
 def gmid_deck(corner, lib):
     vdd = corner["vdd"]
-    lines = [f"gm/id tables at {corner['name']}",
-             f".lib {lib} {corner['process']}",
-             f".temp {corner['temp']}",
-             f"vgn gn 0 0",
+    lines = deck_head("gm/id tables", corner, lib) + [
+             "vgn gn 0 0",
              f"bgp gp 0 v={vdd}-v(gn)",
              f"vdn dn 0 {vdd / 2}",
              f"vdp dp 0 {vdd / 2}",
              f"vdd vdd 0 {vdd}"]
     names = []
-    ad = 0.29 * WIDTH
-    pd = 2 * (WIDTH + 0.29)
     for device, kind in DEVICES.items():
         for length in [x for x in LENGTHS if x >= SHORTEST.get(device, 0)]:
             tag = f"{device}_{str(length).replace('.', 'p')}"
@@ -66,8 +75,7 @@ def gmid_deck(corner, lib):
                 pins = "dn gn 0 0"
             else:
                 pins = "dp gp vdd vdd"
-            lines.append(f"{inst} {pins} sky130_fd_pr__{device} w={WIDTH} l={length} "
-                         f"ad={ad:.3f} as={ad:.3f} pd={pd:.3f} ps={pd:.3f}")
+            lines.append(device_line(inst, pins, device, length))
             names.append((tag, f"m.{inst}.msky130_fd_pr__{device}"))
     vectors = " ".join(f"@{model}[{param}]" for _, model in names for param in PARAMS)
     lines += [".control",
@@ -83,21 +91,16 @@ def gmid_deck(corner, lib):
 def switch_deck(corner, lib):
     """Switch resistance times width against the node it passes, gate at the on rail."""
     vdd = corner["vdd"]
-    lines = [f"switch tables at {corner['name']}",
-             f".lib {lib} {corner['process']}",
-             f".temp {corner['temp']}",
+    lines = deck_head("switch tables", corner, lib) + [
              f"vdd vdd 0 {vdd}",
              "vnode node 0 0",
              "bdrain drain 0 v=v(node)+0.01"]
     names = []
-    ad = 0.29 * WIDTH
-    pd = 2 * (WIDTH + 0.29)
     for device, kind in DEVICES.items():
         length = SHORTEST.get(device, 0.15)
         inst = f"x{device}"
         gate, bulk = ("vdd", "0") if kind == "n" else ("0", "vdd")
-        lines.append(f"{inst} drain {gate} node {bulk} sky130_fd_pr__{device} w={WIDTH} l={length} "
-                     f"ad={ad:.3f} as={ad:.3f} pd={pd:.3f} ps={pd:.3f}")
+        lines.append(device_line(inst, f"drain {gate} node {bulk}", device, length))
         names.append((device, length, f"@m.{inst}.msky130_fd_pr__{device}[id]"))
     vectors = " ".join(model for _, _, model in names)
     lines += [".control", "set num_threads=1", f"save {vectors}",
@@ -124,9 +127,7 @@ def parse_switch(path, names):
 
 def delay_deck(corner, lib):
     vdd = corner["vdd"]
-    lines = [f"inverter delay at {corner['name']}",
-             f".lib {lib} {corner['process']}",
-             f".temp {corner['temp']}",
+    lines = deck_head("inverter delay", corner, lib) + [
              f"vdd vdd 0 {vdd}",
              f"vin in 0 pulse(0 {vdd} 1n 0.1n 0.1n 4n 10n)"]
     for load in LOADS_FF:
