@@ -115,6 +115,12 @@ First decision at a low supply (open)
 
    The comparator chain is not what fails. At ss_cold and 1.3 V the chain bench (ideal phase timing) decided every input correctly and the headroom run gave tail VDS of 0.19 V and A1*A2 of 64. The phase generator did fail there: its restoring inverters slow down at low supply, so AZ1 closed at 15.2 ns, AZ2 opened at 41.8 ns and the compare switches closed at 47.3 ns, which leaves 2.7 ns of compare before the decision (phase bench, ss_cold at 1.3 V). The headroom detector models only the preamplifier tail and releases too early for the phase generator. Its PTAT reference cannot simply be raised, because that also raises its release at ff_hot, 1.44 V on the 20 us ramp against the 1.62 V lowest supply. A release condition that tracks the logic's threshold voltages, or phase delays that hold at low supply, is needed. The row stands on the pending list and no attempt to meet it has been made yet.
 
+Sequencer reset at time zero
+   With PD high from time zero and no edge on it, the asynchronous reset of ``always_ff @(... or negedge reset_n)`` never fires in plain Icarus, so the flops stay unknown until the first clock edge. A throwaway Icarus testbench showed this, and also that a 10 ns PD pulse, PD toggled with the clock stopped high and a BIASOK collapse all reset the sequencer. Under d_cosim the outputs are correct from time zero. The reset test, which must fail on any unknown output, is not built yet, and this case must be part of it.
+
+Phase generator margins
+   At ff_hot the least break-before-make gap is 0.52 ns and AZ2 opens 6.9 ns after AZ1 (phase bench). At ss_cold the compare switches close at 38.8 ns, which leaves 11.2 ns of compare against the 15 ns of the timing plan. AZ1 and AZ1_B differ by one inverter delay. The phase generator has been run with no mismatch samples.
+
 Input noise (stretch row)
    The noise bench at tt estimates 212 uV against the 150 uV of the stretch row. The integrated gate noise in the auto-zero phase is 202 uV, above the 93 uV of the sampled kT/C of the two input capacitors, because the loop integrates the load and switch noise over its whole bandwidth. The estimate takes the larger of the two terms and adds 66 uV of compare-phase noise over two 4 ns poles. No attempt to meet the row has been made yet.
 
