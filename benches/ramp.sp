@@ -65,9 +65,10 @@ let checks = 0
 let last = floor((tstop - tnext)/step)
 let is_ready = 0
 
-* steps are capped at 1 ns, which gives the figures of 0.1 ns for a quarter of the CPU
+* keep the 0.1 ns step limit, because with 1 ns steps the counter flops race below
+* about 1.3 V and the wake count comes out wrong
 stop when time > $&tnext
-tran 0.1n $&tstop 0 1n
+tran 0.1n $&tstop
 
 * every 0.25 us until READY and BIASOK are both high
 let frozen = 0

@@ -48,7 +48,7 @@ def render(table):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Bench", "     - Runs", "     - CPU s, all runs", "     - CPU s, longest run"]
     for name, runs, total, longest in table:
-        lines += [f"   * - {name}", f"     - {runs}", f"     - {total:.0f}", f"     - {longest:.0f}"]
+        lines += [f"   * - {name}", f"     - {runs}", f"     - {total:.1f}", f"     - {longest:.1f}"]
     total = sum(row[2] for row in table)
     lines += ["   * - all", f"     - {sum(row[1] for row in table)}", f"     - {total:.0f}", "     -"]
     return "\n".join(lines) + "\n"
