@@ -1,5 +1,5 @@
 sylis supply ramp with PD low, READY held until the bias has headroom
-.param tramp=20u hold=0
+.param tramp={2u + 20u*(vdd - 1)/vdd} hold=0
 .csparam tramp={tramp}
 .csparam hold={hold}
 .csparam vdd_end={vdd}
@@ -9,9 +9,10 @@ sylis supply ramp with PD low, READY held until the bias has headroom
 .include $ROOT/benches/lib/strap.inc
 xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis_gl
 
-* supply ramp from 0 V, then held; with hold=1 the bench freezes it where BIASOK
-* first rises, the limit of an arbitrarily slow ramp
-vramp ramp 0 pwl(0 0 {tramp} {vdd})
+* supply ramp from 0 V, to 1 V in 2 us and then at the final supply over 20 us, then held;
+* with hold=1 the bench freezes it where BIASOK first rises, the limit of an arbitrarily
+* slow ramp
+vramp ramp 0 pwl(0 0 2u 1 {tramp} {vdd})
 vheld held 0 dc 0
 vfrozen frozen 0 dc 0
 bsup supply 0 v = v(frozen) > 0.5 ? v(held) : v(ramp)
@@ -52,11 +53,13 @@ let rstrap = (v(pad) - v(core))/10m
 let thr = 4m*(temp_c + 273.15)/300
 let current = 2*thr/rstrap
 alter vctl dc = $&current
+set current_value = "$&current"
 let drop_mv = 2*thr*1000
 echo "strap drop $&drop_mv mV at $&temp_c C"
 
 * the loop variables must live in the constant plot to be seen from the transient
 setplot const
+let half_current = $current_value/4
 let period = 50n
 let step = 5*period
 let tstop = tramp + 6u
@@ -101,9 +104,14 @@ while checks < last
   let checks = checks + 1
 end
 
-* on past the falling edge after READY
+* on past the falling edge after READY, then half the threshold for three decisions
 if is_ready > 0.5
   let tnext = tnext + 2*period
+  delete all
+  stop when time > $&tnext
+  resume
+  alter vctl dc = $&half_current
+  let tnext = tnext + 3*period
   delete all
   stop when time > $&tnext
   resume
@@ -145,6 +153,12 @@ if is_ready > 0.5
   end
   if flag_second < 0.5*vdd_ready
     let wrong_first_flag = 1
+  end
+  let n_end = length(time)
+  let flag_half = v(flag)[n_end-1]
+  if flag_half > 0.5*vdd_ready
+    let wrong_first_flag = wrong_first_flag + 1
+    echo "FLAG high at half the threshold"
   end
   let ready_vdd = vdd_ready
   let ready_us = t_ready*1e6
