@@ -99,11 +99,8 @@ The runs that the design review names were made with ``make review`` on 2026-12-
      - ff_hot
      - synthesised sequencer as kit cells, READY on the same cycle as the RTL, 0.054 uA of leakage with PD high
    * - ramp
-     - ss_cold
-     - VDD ramped from 0 to 1.62 V in 20 us with PD low: BIASOK at 1.24 V, READY 3.30 us later at 1.51 V, never before BIASOK, first FLAG correct at twice the threshold
-   * - ramp
-     - tt and ff_hot
-     - the same ramp to 1.8 and 1.98 V: BIASOK at 1.12 and 1.44 V, READY at 1.42 and 1.76 V, first FLAG correct
+     - tt, ss_cold
+     - VDD ramped from 0 with PD low, to 1 V in 2 us and then at the final supply over 20 us: BIASOK at 1.13 and 1.24 V, READY 3.37 and 3.34 us later at 1.43 and 1.51 V, never before BIASOK, flags correct at twice and at half the threshold (rerun after the review runs with 0.1 ns steps)
 
 In the first full sign-off run, with eight runs sharing the machine, the trip bench's first sample took 20.1, 22.3 and 19.0 CPU seconds per simulated microsecond in the wake count at tt, ss_cold and ff_hot, and 43.3, 43.1 and 36.2 while comparing.
 
@@ -111,9 +108,12 @@ Open points
 -----------
 
 First decision at a low supply (open)
-   The ramp bench holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp with PD low. At tt the supply was held at 1.125 V and the first two flags at twice the threshold were correct. At ss_cold it was held at 1.24 V, READY rose 3.35 us later and FLAG stayed low, which is wrong. On 20 us ramps to a fixed final supply at ss_cold, the first flag was wrong at 1.3 V and correct at 1.4 V and 1.5 V. At ff_hot BIASOK rose briefly at 0.93 V, the bench held the supply there, and READY never rose.
+   The ramp bench holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp with PD low. With the supply held, the flags were wrong at ss_cold (held at 1.26 V, the second flag at twice the threshold low and the flag at half the threshold high) and at ff_hot (held at 1.03 V, a false flag at half the threshold). On the plain ramp every flag was correct at tt and ss_cold, with READY at 1.43 V and 1.51 V (``signoff sim`` of the ramp bench, two-slope ramp, 0.1 ns steps).
 
-   The comparator chain is not what fails. At ss_cold and 1.3 V the chain bench (ideal phase timing) decided every input correctly and the headroom run gave tail VDS of 0.19 V and A1*A2 of 64. The phase generator did fail there: its restoring inverters slow down at low supply, so AZ1 closed at 15.2 ns, AZ2 opened at 41.8 ns and the compare switches closed at 47.3 ns, which leaves 2.7 ns of compare before the decision (phase bench, ss_cold at 1.3 V). The headroom detector models only the preamplifier tail and releases too early for the phase generator. Its PTAT reference cannot simply be raised, because that also raises its release at ff_hot, 1.44 V on the 20 us ramp against the 1.62 V lowest supply. A release condition that tracks the logic's threshold voltages, or phase delays that hold at low supply, is needed. The row stands on the pending list and no attempt to meet it has been made yet.
+   Two causes were found. BIASOK rises once the start-up has finished, at 1.13 V (tt), 1.24 V (ss_cold) and 1.03 V (ff_hot), and the headroom detector never holds it back on these ramps, because its PTAT reference is itself near 0 V until the loop runs. At that point the reference current is only about 30% of its final value and still depends on the supply up to about 1.4 V, so the threshold is low. In a run of the ramp bench at tt with its final supply lowered to 1.16 V, the threshold at READY was 1.42 mV against 4.0 mV and the first flag at half the nominal threshold was high. The phase generator also loses its timing at low supply: at ss_cold and 1.3 V AZ1 closed at 15.2 ns, AZ2 opened at 41.8 ns and the compare switches closed at 47.3 ns, which leaves 2.7 ns of compare (phase bench, ss_cold at 1.3 V), while the comparator chain with ideal timing decided every input there (chain bench) with tail VDS of 0.19 V (headroom run). A release condition is needed that waits for the reference to settle and tracks the logic's threshold voltages. Raising the detector's PTAT reference alone would also raise its release at ff_hot toward the 1.62 V lowest supply. The row stands on the pending list, and no attempt to meet it has been made yet.
+
+Ramp bench time step
+   The ramp bench first capped the time step at 1 ns, which was checked only on a 2 us ramp that reaches the full supply before READY. Below about 1.3 V the cap made the sequencer's counter flops race: at ss_cold the wake count came out one short, and at tt with the supply ending at 1.16 V the counter skipped its final count and READY never rose. The bench now keeps the 0.1 ns step, and to pay for it the supply ramps to 1 V in 2 us before the slow part, which keeps the release region unchanged. The held-supply figures of the first version were rerun.
 
 Sequencer reset at time zero
    With PD high from time zero and no edge on it, the asynchronous reset of ``always_ff @(... or negedge reset_n)`` never fires in plain Icarus, so the flops stay unknown until the first clock edge. A throwaway Icarus testbench showed this, and also that a 10 ns PD pulse, PD toggled with the clock stopped high and a BIASOK collapse all reset the sequencer. Under d_cosim the outputs are correct from time zero. The reset test, which must fail on any unknown output, is not built yet, and this case must be part of it.
