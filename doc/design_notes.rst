@@ -108,7 +108,7 @@ Open points
 -----------
 
 First decision at a low supply (open)
-   The ramp bench holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp with PD low. With the supply held, the flags were wrong at ss_cold (held at 1.26 V, the second flag at twice the threshold low and the flag at half the threshold high) and at ff_hot (held at 1.03 V, a false flag at half the threshold). On the plain ramp every flag was correct at tt and ss_cold, with READY at 1.43 V and 1.51 V (``signoff sim`` of the ramp bench, two-slope ramp, 0.1 ns steps).
+   The ramp bench holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp with PD low. With the supply held, flags were wrong at every corner in the clean-clone CI run: a false flag at half the threshold at tt (held at 1.13 V) and ff_hot (1.03 V), and at ss_cold (1.26 V) the second flag at twice the threshold low and the flag at half the threshold high. On the plain ramp every flag was correct at tt, ss_cold and ff_hot, with READY at 1.43, 1.51 and 1.78 V (``signoff sim`` of the ramp bench, two-slope ramp, 0.1 ns steps).
 
    Two causes were found. BIASOK rises once the start-up has finished, at 1.13 V (tt), 1.24 V (ss_cold) and 1.03 V (ff_hot), and the headroom detector never holds it back on these ramps, because its PTAT reference is itself near 0 V until the loop runs. At that point the reference current is only about 30% of its final value and still depends on the supply up to about 1.4 V, so the threshold is low. In a run of the ramp bench at tt with its final supply lowered to 1.16 V, the threshold at READY was 1.42 mV against 4.0 mV and the first flag at half the nominal threshold was high. The phase generator also loses its timing at low supply: at ss_cold and 1.3 V AZ1 closed at 15.2 ns, AZ2 opened at 41.8 ns and the compare switches closed at 47.3 ns, which leaves 2.7 ns of compare (phase bench, ss_cold at 1.3 V), while the comparator chain with ideal timing decided every input there (chain bench) with tail VDS of 0.19 V (headroom run). A release condition is needed that waits for the reference to settle and tracks the logic's threshold voltages. Raising the detector's PTAT reference alone would also raise its release at ff_hot toward the 1.62 V lowest supply. The row stands on the pending list, and no attempt to meet it has been made yet.
 

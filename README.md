@@ -49,7 +49,7 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 
 ## Results
 
-All figures are from the schematic (transistor netlists with estimated junction areas and wire loads, no layout extracted), from the `signoff run signoff/sylis.toml` that `.ci/run` made in a clean clone on 2026-12-23, which ended SIGNOFF OPEN. The worst value over the corners and samples that the row names is given.
+All figures are from the schematic (transistor netlists with estimated junction areas and wire loads, no layout extracted), from the `signoff run signoff/sylis.toml` that `.ci/run` made in a clean clone on 2026-12-24, which ended SIGNOFF OPEN. The worst value over the corners and samples that the row names is given.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
@@ -66,12 +66,12 @@ All figures are from the schematic (transistor netlists with estimated junction 
 | no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | schematic |
 | input_noise (stretch) | at most 150 uV | 252.5 uV, unmet | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C |
 | ramp_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, ramped and held | schematic |
-| ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 20 us ramp | schematic |
-| ramp_hold_first_flag (own row) | 0 wrong decisions | 1 at ss_cold, no READY at ff_hot, unmet | tt, ss_cold, ff_hot, supply held where BIASOK rises | schematic |
+| ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1 V in 2 us, then the final supply over 20 us | schematic |
+| ramp_hold_first_flag (own row) | 0 wrong decisions | 1 at tt, 2 at ss_cold, 1 at ff_hot, unmet | tt, ss_cold, ff_hot, supply held where BIASOK rises | schematic |
 | model_trip | within 0.3 mV | not built | | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | |
 
-The three ramp rows are the project's own. They ramp VDD from 0 with PD low, and the last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. That case is not met yet and is described in the design notes. The trip point and latency rows are bound by the specification to the extracted preamplifier. The drawn preamplifier is not built yet, so these figures are schematic figures and the layout stands on the pending list. The rows and parts not yet built are listed with their reasons in signoff/pending, which CI prints.
+The three ramp rows are the project's own. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises (1.13, 1.24 and 1.03 V at tt, ss_cold and ff_hot), which stands for an arbitrarily slow ramp. That case is not met yet and is described in the design notes. The trip point and latency rows are bound by the specification to the extracted preamplifier. The drawn preamplifier is not built yet, so these figures are schematic figures and the layout stands on the pending list. The rows and parts not yet built are listed with their reasons in signoff/pending, which CI prints.
 
 ## Setting up and running
 
