@@ -22,13 +22,13 @@ Latch repeated its last decision
    The NAND set-reset gates loaded the two regenerating nodes unequally depending on the stored state, so the latch kept its previous decision at small inputs. Each regenerating node now drives a kit inverter, and the set-reset latch is made of NOR gates.
 
 Latch offset
-   The first StrongARM latch had an offset sigma of about 25 mV. With its inputs reset to VDD the input pair runs at a large overdrive, where its current-factor mismatch dominates. The input pair was enlarged to W 16 um, L 1 um, the cross-coupled pairs to W 4 um, L 0.5 um, and the tail was made weaker, which gave about 4.6 mV over 10 samples at tt.
+   The first StrongARM latch had an offset sigma of about 25 mV. With its inputs reset to VDD the input pair runs at a large overdrive, where its current-factor mismatch dominates. The input pair was enlarged to W 16 um, L 1 um, the cross-coupled pairs to W 4 um, L 0.5 um, and the tail was made weaker, which gave about 4.6 mV over 10 mismatch samples at tt, from a throwaway latch deck with a 1 mV search step that is not one of the project's benches.
 
 Feedback switch too weak
    With W 3 um the pfet_01v8_lvt feedback switch reached 3.6 kohm at the ss_cold stored level. It was widened to 6.5 um (1.23 kohm from the switch table at ss_cold).
 
 Stage 2 output storage drifted
-   At ff_hot the latch-side level held by the stage 2 reset switches leaked by about 10% over 150 ns, which gave a settled fraction above 1. The reset switches were lengthened to L 0.5 um.
+   At ff_hot the latch-side level held by the stage 2 reset switches leaked by about 10% over 150 ns, which gave a settled fraction above 1 (settling bench, first stage 2). The reset switches were lengthened to L 0.5 um.
 
 Phase generator nets merged
    An internal node ``az1`` and the port ``AZ1`` were one net, because ngspice ignores case, and AZ1 only reached 0.24 V. The internal gate nodes were renamed.
@@ -37,7 +37,7 @@ AZ2 delay spread
    The AZ2 delay varied by a factor of 2.3 between ss_cold and ff_hot, because slow falling edges met restoring inverters whose threshold rises at ss. Every slow edge is now a rising one, and the restoring inverters are PMOS-heavy so that their threshold offsets the slower RC at ss. The spread fell to 1.55 (phase bench: 10.6 ns at ss_cold, 6.9 ns at ff_hot).
 
 Phase generator leakage
-   With L 0.15 um logic the phase generator leaked 2.6 uA in its held state at ff_hot. Its short devices were moved to L 0.2 um (18 nA). Four pull-up devices of the AZ gates are still at L 0.15 um, which the sizing report lists.
+   With L 0.15 um logic the phase generator leaked 2.6 uA in its held state at ff_hot. Its short devices were moved to L 0.2 um (18 nA). Both figures come from a throwaway held-state deck, not a project bench. Four pull-up devices of the AZ gates are still at L 0.15 um, which the sizing report lists.
 
 Start-up never injected
    A long-L NMOS leaker stack gated from PD kicked the start-up sense node above the logic threshold at wake, and its distributed RC was slow. The start-up now compares two NMOS copies of the loop current against a PMOS leaker, with the sense node clamped to VDD in power-down.
