@@ -14,15 +14,25 @@ xdut vdd_m 0 sense_p sense_n pd code0 code1 code2 phase lclk dec biasok sylis_co
 xdec_load dec 0 0 vdd_m vdd_m dec_buf sky130_fd_sc_hd__buf_1
 xbiasok_load biasok 0 0 vdd_m vdd_m biasok_buf sky130_fd_sc_hd__buf_1
 
+* voltage across the two input capacitors
+* Only this voltage is held when AZ1 opens. The gates also follow the plates' own wideband
+* noise through C_IN, which the compare switches discard, so v(gp,gn) alone reads about twice
+* too high. The gates' own capacitance, about a tenth of C_IN, would weigh that plate noise
+* by 0.1 and moves the figure by under 1% at tt.
+bstored stored 0 v = v(xdut.xpre.gp) - v(xdut.xpre.platep) - v(xdut.xpre.gn) + v(xdut.xpre.platen)
+
 .control
 set num_threads=1
 * the input source only names the analysis, the figures are output noise
 alter @vctl[acmag] = 1
-noise v(xdut.xpre.gp, xdut.xpre.gn) vctl dec 20 1k 10g
+noise v(stored) vctl dec 20 1k 10g
 setplot noise2
 let sampled_uv = sqrt(onoise_total^2)*1e6
 echo "sampled_uv = $&sampled_uv"
-setplot noise1
+
+* gate density at 10 MHz, for the compare phase
+noise v(xdut.xpre.gp, xdut.xpre.gn) vctl dec 20 1k 10g
+setplot noise3
 * 20 points a decade from 1 kHz put 10 MHz at index 80
 let f_check = frequency[80]/10e6
 if abs(f_check - 1) < 0.01
