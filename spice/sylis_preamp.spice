@@ -27,11 +27,11 @@ xmfbnp OUTN AZ1 gp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xmfbnn OUTP AZ1 gn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input capacitors
-* 1 pf each, bottom plate on the plate side
-xcinp gp platep sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcinn gn platen sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-cbp platep VSS 120f
-cbn platen VSS 120f
+* 1.5 pf each, for the input noise; bottom plate on the plate side
+xcinp gp platep sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcinn gn platen sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+cbp platep VSS 180f
+cbn platen VSS 180f
 
 * sense switches
 * plate settles within 1 ns at ss cold
