@@ -53,3 +53,15 @@ review: rtl
 	  signoff sim signoff/sylis.toml $$bench --corner $$corner --samples 0 $${at:+--at $$at} > $$out 2>&1 || { cat $$out; exit 1; }; \
 	  head -n 2 $$out; \
 	done
+
+# drawn preamplifier; signoff needs its GDS
+.PHONY: layout
+layout: build/gds/sylis_preamp.gds
+
+build/gds/sylis_preamp.gds: layout/sylis_preamp.py
+	$(PYTHON) layout/sylis_preamp.py $@
+
+signoff: layout
+
+doc/sylis_preamp_layout.png: build/gds/sylis_preamp.gds layout/render.py
+	klayout -zz -r layout/render.py
