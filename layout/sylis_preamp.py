@@ -1,10 +1,9 @@
-import math
 import sys
 from pathlib import Path
 
 import gdstk
 
-# input capacitor side, um; equal to w and l of xcinp and xcinn
+# input capacitor side in um, equal to w and l of xcinp and xcinn
 CAP_SIDE = 22.0
 
 LAYERS = {
@@ -18,7 +17,10 @@ PINS = {"li": (67, 16, 5), "met1": (68, 16, 5), "met2": (69, 16, 5), "met3": (70
 
 GRID = 0.005
 SD = 0.29
+
+# A pfet's poly contact must clear its p+ diffusion by 0.235 um (licon.9 with psdm.5a).
 PFET_REACH = 0.32
+
 cell = gdstk.Cell("sylis_preamp")
 
 
@@ -31,11 +33,6 @@ def box(layer, x0, y0, x1, y1):
     y0, y1 = sorted((snap(y0), snap(y1)))
     number, kind = LAYERS[layer]
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
-
-
-def both(layer, x0, y0, x1, y1):
-    box(layer, x0, y0, x1, y1)
-    box(layer, -x0, y0, -x1, y1)
 
 
 def centred(layer, x, y, width, height):
@@ -68,7 +65,6 @@ def stack(x, y, low, high):
 
 
 def column(cut, side, pitch, x, y0, y1):
-    """Cuts of one size centred in x, spread evenly from y0 to y1."""
     count = max(1, int((y1 - y0 - side) / pitch + 1e-6) + 1)
     start = (y0 + y1) / 2 - (count - 1) * pitch / 2
     for index in range(count):
@@ -85,7 +81,6 @@ def row(cut, side, pitch, y, x0, x1):
 # transistor rows
 
 def fingers(x0, y0, width, gates, strips):
-    """Diffusion from x0 with gate lengths in gates and strip widths in strips; returns strip and gate centres."""
     x, strip_x, gate_x = x0, [], []
     for index, length in enumerate(gates):
         strip_x.append(x + strips[index] / 2)
@@ -97,14 +92,14 @@ def fingers(x0, y0, width, gates, strips):
     box("diff", x0, y0, x, y0 + width)
     for centre, length in zip(gate_x, gates):
         box("poly", centre - length / 2, y0 - 0.13, centre + length / 2, y0 + width + 0.13)
-    for centre, wide in zip(strip_x, strips):
-        contacts(centre, y0, y0 + width, wide)
+    for centre in strip_x:
+        contacts(centre, y0, y0 + width)
     return strip_x, gate_x, x
 
 
-def contacts(x, y0, y1, wide=SD):
-    """Licon, li, mcon and met1 on a source or drain strip."""
+def contacts(x, y0, y1):
     column("licon", 0.17, 0.34, x, y0 + 0.06, y1 - 0.06)
+    # li and met1 reach past the last licon, and past the diffusion on a narrow strip
     low, high = (y0 + y1) / 2 - 0.165, (y0 + y1) / 2 + 0.165
     count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
     low = min(low, (y0 + y1) / 2 - (count - 1) * 0.17 - 0.165)
@@ -116,7 +111,6 @@ def contacts(x, y0, y1, wide=SD):
 
 
 def gate_contact(x, edge, length, up=True, reach=0.275):
-    """Poly contact beyond the diffusion edge; returns the licon centre height."""
     sign = 1 if up else -1
     centre = edge + sign * reach
     if length >= 0.33:
@@ -147,7 +141,7 @@ def tap_strip(x0, y0, x1, y1, kind):
     box("met1", x0, y0, x1, y1)
 
 
-# floorplan, um; the cell is mirrored about x = 0 wherever the two halves match
+# floorplan in um, mirrored about x = 0 wherever the two halves match
 EDGE = 31.6
 RAIL_Y = 0.0
 TAIL_Y = 2.0
@@ -196,7 +190,7 @@ def tail_mirror():
         stack(gate_x[index], centre, "li", "met1")
 
     # tail drains up to the tail bus
-    # where a pair source strap lands beside a drain strap, the two share the via of the former
+    # A tail drain strap that lands on a pair source strap overlaps it and shares its via.
     pair_sources = [0.79 * 2 * step for step in range(-2, 3)] + [-3.95, 3.95]
     for index in [2, 4, 6, 8, 10]:
         box("met1", strips[index] - 0.115, top - 0.5, strips[index] + 0.115, TAIL_BUS + 0.2)
@@ -230,7 +224,8 @@ def tail_mirror():
 
 
 def input_pair():
-    # dummy, A A B B B B A A, dummy; A is xminp (gp, OUTN), B is xminn (gn, OUTP)
+    # dummy, A A B B B B A A, dummy
+    # A is xminp (gp, OUTN), B is xminn (gn, OUTP)
     pitch = 0.5 + SD
     x0 = -5 * pitch - SD / 2
     strips, gate_x, right = fingers(x0, PAIR_Y, 7.5, [0.5] * 10, [SD] * 11)
@@ -317,7 +312,7 @@ def loads():
             box("met1", centre - 1.05, y - 0.295, centre + 1.05, y + 0.295)
             heads[(y, centre > 0)] = centre
 
-    # xrloadn: OUTN on the left, VDD on the right; xrloadp the mirror
+    # xrloadn has OUTN at its left end, xrloadp has OUTP at its right end
     outn_y, outp_y = rows[1], rows[2]
     stack(heads[(outn_y, False)], outn_y, "met1", "met2")
     box("met2", heads[(outn_y, False)], outn_y - 0.2, -OUT_RISER, outn_y + 0.2)
@@ -333,10 +328,9 @@ def loads():
         box("met3", x - 0.2, low, x + 0.2, STACK_Y)
         stack(x, STACK_Y, "met2", "met3")
         stack(x, outn_y if x < 0 else outp_y, "met2", "met3")
-    return ring_top
 
 
-def switches(ring_top):
+def switches():
     # feedback nfets, strips widened to line up with the pfet above
     nfet_strip = 0.49
     for sign in [-1, 1]:
@@ -403,7 +397,7 @@ def switches(ring_top):
     box("met1", -0.115, STACK_Y - 0.4, 0.115, PFET_Y + 0.5)
     label("SENSE_P", "met1", 0.0, STACK_Y - 0.3, 0.23, 0.3)
 
-    # plates: the compare and sense drains on one met1 bar, up to the bottom plate on met3
+    # compare and sense drains of each plate on one met1 bar, up to the bottom plate on met3
     for sign in [-1, 1]:
         compare_drain = sign * (-COMPARE_X - 0.22)
         sense_drain = sign * 0.44
@@ -439,8 +433,8 @@ def build():
     bottom_rail()
     tail_mirror()
     input_pair()
-    ring_top = loads()
-    switches(ring_top)
+    loads()
+    switches()
     capacitors()
     low, high = cell.bounding_box()
     box("boundary", low[0], low[1], high[0], high[1])
