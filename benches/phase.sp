@@ -1,23 +1,37 @@
 sylis_phase event times over one running cycle
+.param code0=0 code1=0 code2=1
+.include $ROOT/benches/lib/supply.inc
+.include $ROOT/benches/lib/strap.inc
+.include $ROOT/benches/lib/pins.inc
 
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
+* phase generator on its own supply, so its current is read alone
+vsupply phase_supply 0 {vdd}
+rsupply phase_supply vdd 1
 cdecap vdd 0 100p
 
 vclk clock 0 pulse 0 {vdd} 10n 0.2n 0.2n 24.8n 50n
 rphase clock phase 1k
 rlclk clock lclk 1k
+vpd pd 0 dc 0
 
 xdut vdd 0 phase lclk az1 az1_b az2 az2_b saz_b cmp_b lclk_l sylis_phase
 
-* next-stage gates and wiring
-cl_az1 az1 0 15f
-cl_az1_b az1_b 0 15f
-cl_az2 az2 0 10f
-cl_az2_b az2_b 0 10f
-cl_saz_b saz_b 0 30f
-cl_cmp_b cmp_b 0 30f
-cl_lclk_l lclk_l 0 40f
+* the switches and latch it drives, biased and running
+xbias vdd_m 0 pd ib_pre ib_st2 ib_dac biasok sylis_bias
+xdac vdd_m 0 pd sense_p sense_n code0 code1 code2 ib_dac vth snp sylis_dac
+xpre vdd_m 0 pd sense_p vth snp ib_pre az1 az1_b saz_b cmp_b pre_p pre_n sylis_preamp
+xst2 vdd_m 0 pd pre_p pre_n ib_st2 az2 az2_b lat_p lat_n sylis_stage2
+xlatch vdd_m 0 lat_p lat_n lclk_l dec sylis_latch
+xdec_load dec 0 0 vdd_m vdd_m dec_buf sky130_fd_sc_hd__buf_1
+
+* wiring to the switches, as in sylis_core
+cw_az1 az1 0 6f
+cw_az1b az1_b 0 6f
+cw_az2 az2 0 6f
+cw_az2b az2_b 0 6f
+cw_saz saz_b 0 6f
+cw_cmp cmp_b 0 6f
+cw_lclk lclk_l 0 4f
 
 .control
 set num_threads=1
