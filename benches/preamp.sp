@@ -17,11 +17,11 @@ set num_threads=1
 save v(xdut.pre_p) v(xdut.pre_n) v(xdut.vth) v(xdut.snp)
 let period = 50n
 
-* four cycles of auto-zero with zero strap current before the cycle that is read
-let t_rise = 25n + 4*period
+* two cycles of auto-zero with zero strap current before the cycle that is read
+let t_rise = 25n + 2*period
 let tnext = t_rise + period + 3n
 stop when time > $&tnext
-tran 0.1n 600n
+tran 0.1n 400n
 
 * then 2 mV on the strap from just after the next decision
 alter vctl dc = 2m
