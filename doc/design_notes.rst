@@ -104,6 +104,80 @@ The runs that the design review names were made with ``make review`` on 2026-12-
 
 In the first full sign-off run, with eight runs sharing the machine, the trip bench's first sample took 20.1, 22.3 and 19.0 CPU seconds per simulated microsecond in the wake count at tt, ss_cold and ff_hot, and 43.3, 43.1 and 36.2 while comparing.
 
+Drawn preamplifier
+------------------
+
+The preamplifier is drawn by ``layout/sylis_preamp.py`` (``make layout``), 63 um by 65 um with the 1.5 pF capacitors. The cell is mirrored about its vertical axis. From the bottom: the substrate tap rail and the tail mirror in one diffusion with dummies at both ends, the input pair as dummy, A A B B B B A A, dummy (the end dummies have gate, source and drain on the tail and are dropped by LVS), the two loads between two dummy strips inside a p-tap guard ring, one n-well with the feedback, sense and compare switch pairs mirrored about the axis, and the two input capacitors at the top. AZ1 and AZ1_B cross the whole cell on met2, and SAZ_B and CMP_B cross the switch well, so each clock line runs over both halves alike. The extraction of ``signoff extract signoff/sylis_preamp.toml sylis_preamp`` gives these couplings to the storage nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - To gp (fF)
+     - To gn (fF)
+   * - AZ1
+     - 0.0776
+     - 0.0775
+   * - AZ1_B
+     - 0.3284
+     - 0.3284
+   * - CMP_B
+     - 0.0220
+     - 0.0220
+   * - SAZ_B
+     - 0.0037
+     - 0.0037
+
+The imbalance is far below the 0.11 fF that would use the whole 0.2 mV charge budget of case 13 of the design review. The extraction also puts about 42 fF of wiring in parallel with each input capacitor, and only 9.3 fF from each plate to ground against the 120 fF that the schematic had estimated.
+
+DRC faults while drawing
+   The first drawings failed on contacts overlapping where the guard ring's horizontal and vertical tap strips crossed, on cuts 0.175 um wide because each cut edge was snapped to the 5 nm grid on its own, on pfet poly contacts 0.19 um from the p+ diffusion (licon.9 with psdm.5a asks for 0.235 um), on mcon columns reaching the ends of their met1 straps, on a tail drain via overlapping a pair source via, and on met3 pads under the minimum area. The guard ring's vertical strips now stop between the horizontal ones, cut centres are snapped before the edges are drawn, pfet poly contacts sit 0.32 um from the diffusion, the mcon columns stop 0.06 um short of the strap ends, the two straps share one via, and met3 pads are 0.5 um square. The sense switch drains first had no met1 strap to the plate bar, which LVS showed as platep split in two nets.
+
+Junction areas
+   The netlist's ad, as, pd and ps follow the drawing. The feedback nfets' drain and source strips are 0.49 um wide to line up with the pfets above them, and the two sense switches share one SENSE_P strip.
+
+Layout fault
+   The planted fault routes gp along the AZ1_B track on met3 for about 14 um on the left half only. DRC and LVS still pass. AZ1_B then couples 0.86 fF to gp against 0.33 fF to gn, and the residual offset of the preamplifier bench moves to 0.61, 0.53 and 0.74 mV at tt, ss_cold and ff_hot (``signoff sim signoff/sylis_preamp.toml preamp --samples 0`` on a patched copy), beyond the 0.5 mV limit.
+
+Input noise
+-----------
+
+Gate noise counted twice
+   The noise bench first integrated the noise of v(gp, gn) in the auto-zero phase, 202 uV at tt, and took it as the noise stored when AZ1 opens. Of that, 110 uV lay above 100 MHz and came from the plates: the sense switches' thermal noise on the plate nodes reaches the gates through C_IN, which is a short at those frequencies. Opening AZ1 holds only the voltage across the capacitors, and the compare switches then replace the plates' own noise, so that part is never held. The bench now integrates the voltage across the two input capacitors. The gates' own capacitance, about a tenth of C_IN, would weigh the plate noise by 0.1, and moves the figure by under 1% at tt. The gate density at 10 MHz, for the compare-phase term, is still read on the gates. The estimate fell from 212.2 to 129.0 uV at tt and from 252.5 to 157.3 uV at ff_hot (108.9 uV at ss_cold), so ff_hot still missed the stretch row.
+
+Input capacitors of 1.5 pF (one attempt, kept)
+   Before the preamplifier was drawn, C_IN was raised from 1 pF (22 um square) to 1.5 pF (27.4 um square), with the estimated bottom plate scaled from 120 to 180 fF. On the schematic (``signoff sim signoff/sylis.toml BENCH``), the figures moved as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 1 pF
+        - 1.5 pF
+      * - input noise estimate, tt, ss_cold, ff_hot
+        - 129.0, 108.9, 157.3 uV
+        - 113.7, 96.7, 137.4 uV
+      * - phase margin, tt, ss_cold, ff_hot
+        - 107.9 deg at tt, 106.5 deg worst in the last CI run
+        - 109.7, 111.5, 108.4 deg
+      * - offset_code0, tt, 30 samples, mean -/+ 3 sigma
+        - -0.28 to 0.29 mV (last CI run)
+        - -0.21 to 0.22 mV
+      * - function_tt, worst code error
+        - 0.029 mV
+        - 0.025 mV
+      * - latency, worst of three corners
+        - 85.2 ns (last CI run)
+        - 85.28 ns
+      * - trip ratio at code 4, no mismatch, tt, ss_cold, ff_hot
+        - 1.0041, 1.0069, 0.9995
+        - 1.0041, 1.0069, 0.9995
+      * - preamplifier residual offset, 3 samples a corner, sigma
+        - 0.142, 0.137, 0.163 mV
+        - 0.108, 0.120, 0.107 mV
+
+   The latency moved by 0.08 ns, within the bench's 0.1 ns time step, and every other binding figure kept or gained margin, so the larger capacitors were kept. The loop's unity-gain frequency fell from 56 to 38 MHz at tt and to 29.7 MHz at ss_cold, so the 21 ns of auto-zero hold about four closed-loop time constants at ss_cold. The whole-channel rows, which include the memory of the previous input, hold with that.
+
 Open points
 -----------
 
@@ -120,9 +194,6 @@ Sequencer reset at time zero
 
 Phase generator margins
    At ff_hot the least break-before-make gap is 0.52 ns and AZ2 opens 6.9 ns after AZ1 (phase bench). At ss_cold the compare switches close at 38.8 ns, which leaves 11.2 ns of compare against the 15 ns of the timing plan. AZ1 and AZ1_B differ by one inverter delay. The phase generator has been run with no mismatch samples.
-
-Input noise (stretch row)
-   The noise bench at tt estimates 212 uV against the 150 uV of the stretch row. The integrated gate noise in the auto-zero phase is 202 uV, above the 93 uV of the sampled kT/C of the two input capacitors, because the loop integrates the load and switch noise over its whole bandwidth. The estimate takes the larger of the two terms and adds 66 uV of compare-phase noise over two 4 ns poles. No attempt to meet the row has been made yet.
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.
