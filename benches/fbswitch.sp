@@ -1,33 +1,35 @@
 sylis preamplifier feedback switch resistance against node voltage
+.param code0=0 code1=0 code2=1
+.include $ROOT/spice/sylis_core.spice
+.include $ROOT/benches/lib/supply.inc
+.include $ROOT/benches/lib/strap.inc
+.include $ROOT/benches/lib/pins.inc
 
-vsupply VDD 0 {vdd}
-vsense SENSE_P 0 {vdd}
-vthreshold VTH 0 {vdd}
-vstrap SNP 0 {vdd}
+* channel held in auto-zero for the stored level
+vphase phase_src 0 dc {vdd}
+rphase phase_src phase 500
+vlclk lclk_src 0 dc 0
+rlclk lclk_src lclk 500
+vpd pd_src 0 dc 0
+rpd pd_src pd 1k
+xdut vdd_m 0 sense_p sense_n pd code0 code1 code2 phase lclk dec biasok sylis_core
+xdec_load dec 0 0 vdd_m vdd_m dec_buf sky130_fd_sc_hd__buf_1
+xbiasok_load biasok 0 0 vdd_m vdd_m biasok_buf sky130_fd_sc_hd__buf_1
 
-* stored level from a biased copy in auto-zero
-bptat ptat 0 v=0.0275*(temper+273.15)/300.15
-xrref ptat rref 0 sky130_fd_pr__res_high_po w=0.69 l=57
-vref rref 0 0
-fpre 0 ib_az vref 4
-vpd_on pd_on 0 0
-vaz1 az1 0 {vdd}
-vaz1b az1_b 0 0
-vsazb saz_b 0 0
-vcmpb cmp_b 0 {vdd}
-xstored VDD 0 pd_on SENSE_P VTH SNP ib_az az1 az1_b saz_b cmp_b az_p az_n sylis_preamp
-
-* switch under test, pair asleep so that only the switch carries current
-* A 1 uA probe current is drawn from the gate node, and the drain port is swept.
-vpd_off pd_off 0 {vdd}
+* switch under test in a second preamplifier on the channel's own switch lines and plates
+* Its PD is high, so the pair is off and only the switch carries current. A 1 uA probe
+* current is drawn from the gate node, and the drain port is swept.
+vpd_off pd_off_src 0 dc {vdd}
+rpd_off pd_off_src pd_off 1k
 vnode node 0 0.8
-xswitch VDD 0 pd_off SENSE_P VTH SNP ib_off az1 az1_b saz_b cmp_b sw_p node sylis_preamp
+xswitch vdd_m 0 pd_off sense_p xdut.vth xdut.snp ib_off xdut.az1 xdut.az1_b xdut.saz_b xdut.cmp_b
++ sw_p node sylis_preamp
 iprobe xswitch.gp 0 dc 1u
 
 .control
 set num_threads=1
 op
-let stored_v = v(xstored.gp)
+let stored_v = v(xdut.xpre.gp)
 set stored_value = "$&stored_v"
 dc vnode 0.8 1.6 0.01
 let stored_v = $stored_value

@@ -1,62 +1,61 @@
 sylis preamplifier and stage 2 headroom and gain
-
-* supply and strap ends
-vsupply supply 0 {vdd}
-rsupply supply VDD 1
-cdecouple VDD 0 1n
-rsense supply SENSE_P 5
-
-* a 2 mV step at the plates
-vthreshold thsrc 0 {vdd-6m}
-rthreshold thsrc VTH 1.5k
-vstrap snpsrc 0 {vdd-8m}
-rstrap snpsrc SNP 1.5k
-
-* ptat bias currents through a resistor of the load kind
-bptat ptat 0 v=0.0275*(temper+273.15)/300.15
-xrref ptat rref 0 sky130_fd_pr__res_high_po w=0.69 l=57
-vref rref 0 0
-fpre 0 IB_PRE vref 4
-fst2 0 IB_ST2 vref 3
-vpd PD 0 0
+.param code0=0 code1=0 code2=1
+.include $ROOT/spice/sylis_core.spice
+.include $ROOT/benches/lib/supply.inc
+.include $ROOT/benches/lib/strap.inc
+.include $ROOT/benches/lib/pins.inc
 
 * one release from an operating point in auto-zero, then a held compare phase
-vcmpb cmpb_drv 0 pwl(0 {vdd} 24.5n {vdd} 24.8n 0)
-vsazb sazb_drv 0 pwl(0 0 24n 0 24.3n {vdd})
-vaz1 az1_drv 0 pwl(0 {vdd} 15n {vdd} 15.3n 0)
-vaz1b az1b_drv 0 pwl(0 0 15n 0 15.3n {vdd})
-vaz2 az2_drv 0 pwl(0 {vdd} 23n {vdd} 23.3n 0)
-vaz2b az2b_drv 0 pwl(0 0 23n 0 23.3n {vdd})
-rcmpb cmpb_drv CMP_B 1k
-rsazb sazb_drv SAZ_B 1k
-raz1 az1_drv AZ1 1k
-raz1b az1b_drv AZ1_B 1k
-raz2 az2_drv AZ2 1k
-raz2b az2b_drv AZ2_B 1k
+vphase phase_src 0 pwl(0 {vdd} 15n {vdd} 15.3n 0)
+rphase phase_src phase 500
+vlclk lclk_src 0 dc 0
+rlclk lclk_src lclk 500
+vpd pd_src 0 dc 0
+rpd pd_src pd 1k
 
-* chain
-xpre VDD 0 PD SENSE_P VTH SNP IB_PRE AZ1 AZ1_B SAZ_B CMP_B pre_p pre_n sylis_preamp
-xst2 VDD 0 PD pre_p pre_n IB_ST2 AZ2 AZ2_B lat_p lat_n sylis_stage2
-xlatch VDD 0 lat_p lat_n 0 DEC sylis_latch
+* channel, plates stepped by about 2 mV at compare, latch held in reset
+xdut vdd_m 0 sense_p sense_n pd code0 code1 code2 phase lclk dec biasok sylis_core
+xdec_load dec 0 0 vdd_m vdd_m dec_buf sky130_fd_sc_hd__buf_1
+xbiasok_load biasok 0 0 vdd_m vdd_m biasok_buf sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(lat_p) v(lat_n) v(xpre.gp) v(xpre.tail) v(xst2.tail)
+
+* strap current for a plate step of 2 mV above the threshold
 op
-let stored_v = v(xpre.gp)
-let tail_vds_pre = v(xpre.tail)
-let tail_vds_st2 = v(xst2.tail)
+let threshold = v(xdut.snp) - v(xdut.vth)
+set threshold_value = "$&threshold"
+alter vctl dc = 4m
+op
+let threshold = $threshold_value
+let rstrap = (v(pad) - v(core))/4m
+let current = (threshold + 2m)/rstrap
+alter vctl dc = $&current
+
+op
+let stored_v = v(xdut.xpre.gp)
+let tail_vds_pre = v(xdut.xpre.tail)
+let tail_vds_st2 = v(xdut.xst2.tail)
 echo "stored_v = $&stored_v"
 echo "tail_vds_pre = $&tail_vds_pre"
 echo "tail_vds_st2 = $&tail_vds_st2"
+
+save v(xdut.lat_p) v(xdut.lat_n) v(xdut.xpre.tail) v(xdut.xst2.tail) v(xdut.vth) v(xdut.snp)
++ v(xdut.cmp_b) v(supply)
 tran 20p 100n
-linearize v(lat_p) v(lat_n) v(xpre.tail) v(xst2.tail)
-let output = v(lat_p) - v(lat_n)
-let start = 24.4n/20p
+linearize
+let vdd = v(supply)[0]
+let cmp_level = 0.9*vdd
+meas tran t_compare when v(xdut.cmp_b)=cmp_level fall=1
+let output = v(xdut.lat_p) - v(xdut.lat_n)
+let start = floor(t_compare/20p)
 let final = length(output) - 1
-let a1a2 = (output[final] - output[start])/2m
-let compare_tail_pre = v(xpre.tail)[final]
-let compare_tail_st2 = v(xst2.tail)[final]
+let step_in = v(xdut.vth)[final] - v(xdut.snp)[final]
+let a1a2 = (output[final] - output[start])/step_in
+let compare_tail_pre = v(xdut.xpre.tail)[final]
+let compare_tail_st2 = v(xdut.xst2.tail)[final]
+let step_mv = step_in*1e3
+echo "step_mv = $&step_mv"
 echo "a1a2 = $&a1a2"
 echo "compare_tail_vds_pre = $&compare_tail_pre"
 echo "compare_tail_vds_st2 = $&compare_tail_st2"

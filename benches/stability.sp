@@ -1,48 +1,36 @@
 sylis preamplifier loop gain in auto-zero
+.param code0=0 code1=0 code2=1
+.include $ROOT/spice/sylis_core.spice
+.include $ROOT/benches/lib/supply.inc
+.include $ROOT/benches/lib/strap.inc
+.include $ROOT/benches/lib/pins.inc
 
-* supply and strap end
-vsupply supply 0 {vdd}
-rsupply supply VDD 1
-cdecouple VDD 0 1n
-rsense supply SENSE_P 5
-vthreshold VTH 0 {vdd-6m}
-vstrap SNP 0 {vdd-6m}
+* auto-zero held, latch in reset, bias running
+vphase phase_src 0 dc {vdd}
+rphase phase_src phase 500
+vlclk lclk_src 0 dc 0
+rlclk lclk_src lclk 500
+vpd pd_src 0 dc 0
+rpd pd_src pd 1k
+xdut vdd_m 0 sense_p sense_n pd code0 code1 code2 phase lclk dec biasok sylis_core
+xdec_load dec 0 0 vdd_m vdd_m dec_buf sky130_fd_sc_hd__buf_1
+xbiasok_load biasok 0 0 vdd_m vdd_m biasok_buf sky130_fd_sc_hd__buf_1
 
-* ptat bias currents
-bptat ptat 0 v=0.0275*(temper+273.15)/300.15
-xrref ptat rref 0 sky130_fd_pr__res_high_po w=0.69 l=57
-vref rref 0 0
-fpre 0 IB_PRE vref 4
-fst2 0 IB_ST2 vref 3
-
-* held in auto-zero
-vpd PD 0 0
-vaz1 AZ1 0 {vdd}
-vaz1b AZ1_B 0 0
-vsazb SAZ_B 0 0
-vcmpb CMP_B 0 {vdd}
-vaz2 AZ2 0 {vdd}
-vaz2b AZ2_B 0 0
-
-xpre VDD 0 PD SENSE_P VTH SNP IB_PRE AZ1 AZ1_B SAZ_B CMP_B pre_p pre_n sylis_preamp
-xst2 VDD 0 PD pre_p pre_n IB_ST2 AZ2 AZ2_B lat_p lat_n sylis_stage2
-xlatch VDD 0 lat_p lat_n 0 DEC sylis_latch
-
-* differential test current at the drains
+* differential test current at the preamplifier drains
 * The return ratio of the input device is taken from this closed-loop run as
 * T = gm*v(gate)/(i - gm*v(gate)), because the loop has no port at which it can be opened.
-iinjn 0 pre_n dc 0 ac 0.5
-iinjp 0 pre_p dc 0 ac 0.5 180
+iinjn 0 xdut.pre_n dc 0 ac 0.5
+iinjp 0 xdut.pre_p dc 0 ac 0.5 180
 
 .control
 set num_threads=1
-save v(xpre.gp) v(pre_n)
+save v(xdut.xpre.gp) v(xdut.pre_n)
 op
-let gm_input = @m.xpre.xminp.msky130_fd_pr__nfet_01v8[gm]
+let gm_input = @m.xdut.xpre.xminp.msky130_fd_pr__nfet_01v8[gm]
 set gm_value = "$&gm_input"
 ac dec 40 1k 10g
 let gm_input = $gm_value
-let loop = gm_input*v(xpre.gp)/(0.5 - gm_input*v(xpre.gp))
+let loop = gm_input*v(xdut.xpre.gp)/(0.5 - gm_input*v(xdut.xpre.gp))
 let magnitude = abs(loop)
 let phase = 180/pi*cph(loop)
 let points = length(magnitude)
