@@ -53,3 +53,26 @@ review: rtl
 	  signoff sim signoff/sylis.toml $$bench --corner $$corner --samples 0 $${at:+--at $$at} > $$out 2>&1 || { cat $$out; exit 1; }; \
 	  head -n 2 $$out; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := dac phase headroom settling stability fbswitch chain seq_cosim
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench):,$(CROSSING_CORNERS))) \
+	trip:ss_cold_1v98 trip:ff_hot_1v62
+
+# a failed run is shown and the rest still run, and the target then fails
+.PHONY: crossings
+crossings: rtl
+	@mkdir -p build/crossings
+	@failed=0; \
+	for run in $(CROSSING_RUNS); do \
+	  IFS=: read bench corner <<< "$$run"; \
+	  out=build/crossings/$$bench.$$corner.txt; \
+	  echo "signoff sim signoff/review/crossings.toml $$bench --corner $$corner"; \
+	  if signoff sim signoff/review/crossings.toml $$bench --corner $$corner --samples 0 > $$out 2>&1; then \
+	    head -n 2 $$out; \
+	  else \
+	    cat $$out; failed=1; \
+	  fi; \
+	done; \
+	exit $$failed
