@@ -24,17 +24,22 @@ iinjp 0 xdut.pre_p dc 0 ac 0.5 180
 
 * replica of one input device at the operating point, for its gm
 * The drawn preamplifier is simulated finger by finger under names that the extraction
-* chooses, so the bench reads gm from a copy of xminp whose terminals follow the real ones.
+* chooses, so gm is read from copies of the four drawn fingers whose terminals follow the
+* real ones. A 1% error in gm gives about 10% in a loop gain of 10, so the copies are the
+* drawn fingers, not one nf=4 device, which carries 1.5% more current.
 egate replica_gate 0 xdut.xpre.gp 0 1
 edrain replica_drain 0 xdut.pre_n 0 1
 esource replica_source 0 xdut.xpre.tail 0 1
-xmreplica replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=5.44 pd=31.16 ps=38.95
+xmreplica1 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=1.0875 as=1.0875 pd=7.79 ps=7.79
+xmreplica2 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=1.0875 as=1.0875 pd=7.79 ps=7.79
+xmreplica3 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=1.0875 as=1.0875 pd=7.79 ps=7.79
+xmreplica4 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=1.0875 as=1.0875 pd=7.79 ps=7.79
 
 .control
 set num_threads=1
 save v(xdut.xpre.gp) v(xdut.pre_n)
 op
-let gm_input = @m.xmreplica.msky130_fd_pr__nfet_01v8[gm]
+let gm_input = @m.xmreplica1.msky130_fd_pr__nfet_01v8[gm] + @m.xmreplica2.msky130_fd_pr__nfet_01v8[gm] + @m.xmreplica3.msky130_fd_pr__nfet_01v8[gm] + @m.xmreplica4.msky130_fd_pr__nfet_01v8[gm]
 set gm_value = "$&gm_input"
 ac dec 40 1k 10g
 let gm_input = $gm_value

@@ -60,7 +60,7 @@ Sequencer mapped to low-power cells
 Review runs
 -----------
 
-The runs that the design review names were made with ``make review`` on 2026-12-23 (``signoff sim`` of each bench, no mismatch), on the circuits of the first full sign-off run.
+The stability bench and the chain, fbswitch, headroom and settling review benches run on sylis_core, fed by sylis_bias, sylis_dac and sylis_phase, with PHASE, LCLK and PD from bench sources through resistors. The figures below come from ``signoff sim signoff/sylis.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`` on 2026-12-24, with the drawn preamplifier's extraction and 1.5 pF input capacitors, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -69,38 +69,37 @@ The runs that the design review names were made with ``make review`` on 2026-12-
      - Corner
      - Figures
    * - headroom
-     - ff_hot at 1.62 V
-     - stored level 0.945 V, tail VDS 0.314 V (preamplifier) and 0.308 V (stage 2), A1*A2 69.3
-   * - headroom
-     - ss_cold at 1.98 V
-     - stored level 1.537 V, tail VDS 0.728 V and 0.720 V, A1*A2 77.8
+     - tt, ss_cold, ff_hot
+     - stored level 1.281, 1.227 and 1.271 V, tail VDS 0.552, 0.466 and 0.587 V (preamplifier) and 0.546, 0.457 and 0.582 V (stage 2), A1*A2 75.7, 66.7 and 78.9
    * - settling
      - tt, ss_cold, ff_hot
-     - settled fraction s 0.947, 0.927 and 0.963, residue at AZ2 release below 0.01 uV
+     - settled fraction s 0.900, 0.754 and 0.948, residue at AZ2 release 5.8, 2.5 and 6.1 uV
    * - fbswitch
-     - ss_cold, tt
-     - feedback switch at most 1.53 kohm and 1.16 kohm around the stored level (1.19 V and 1.26 V)
+     - tt, ss_cold, ff_hot
+     - feedback switch at most 1.12, 1.41 and 1.12 kohm around the stored level
    * - chain
      - tt, ss_cold, ff_hot
-     - no wrong decision at inputs down to 0.1 mV
+     - no wrong decision at inputs of 0.1 to 5 mV of either sign
+   * - stability
+     - tt, ss_cold, ff_hot
+     - loop gain 10.07, 9.17 and 10.61, unity gain at 34.9, 26.0 and 44.8 MHz, phase margin 109.3, 110.8 and 108.4 deg
    * - dac
      - tt, ss_cold, ff_hot
-     - step 1.003, 0.788 and 1.324 mV, plate time constants at code 4 of 2.16 and 2.16 ns (VTH and SNP) at tt
+     - step 1.003, 0.788 and 1.324 mV, plate time constants at code 4 of 2.16, 2.53 and 1.92 ns (VTH), equal on SNP within 0.01 ns
    * - phase
      - tt, ss_cold, ff_hot
-     - AZ2 released 8.1, 10.6 and 6.9 ns after AZ1, least break-before-make gap 0.67, 0.97 and 0.52 ns, 17.0, 15.5 and 19.3 uA
+     - loaded by the extracted preamplifier, stage 2 and the latch: AZ2 released 8.07, 10.64 and 6.90 ns after AZ1, compare window 14.8, 11.3 and 16.4 ns, least break-before-make gap 0.61, 0.88 and 0.47 ns, 15.3, 13.8 and 17.7 uA
    * - bias_pd
      - ff_hot
-     - bias block 6.5 nA in power-down, start-up branch 0.38 nA
+     - bias block 6.5 nA in power-down, start-up branch 0.38 nA (``make review`` of 2026-12-23)
    * - seq_cosim
      - tt
-     - READY at 3.835 us with PD falling at 0.2 us, on the planned cycle, 0.88 CPU s per simulated us for the sequencer alone
+     - READY at 3.835 us with PD falling at 0.2 us, on the planned cycle, 0.88 CPU s per simulated us for the sequencer alone (``make review`` of 2026-12-23)
    * - seq_gl
      - ff_hot
-     - synthesised sequencer as kit cells, READY on the same cycle as the RTL, 0.054 uA of leakage with PD high
-   * - ramp
-     - tt, ss_cold
-     - VDD ramped from 0 with PD low, to 1 V in 2 us and then at the final supply over 20 us: BIASOK at 1.13 and 1.24 V, READY 3.37 and 3.34 us later at 1.43 and 1.51 V, never before BIASOK, flags correct at twice and at half the threshold (rerun after the review runs with 0.1 ns steps)
+     - synthesised sequencer as kit cells, READY on the same cycle as the RTL, 0.054 uA of leakage with PD high (``make review`` of 2026-12-23)
+
+Before the five benches were moved onto the real blocks, the stability bench gave phase margins of 107.9, 109.7 and 106.5 deg, and the settling bench, with the switch lines on the timing plan's own edges, gave s of 0.947, 0.927 and 0.963. The lower settled fraction at ss_cold comes from the phase generator, which closes the compare switches at 28.8 ns there, so 11.2 ns of compare remain.
 
 In the first full sign-off run, with eight runs sharing the machine, the trip bench's first sample took 20.1, 22.3 and 19.0 CPU seconds per simulated microsecond in the wake count at tt, ss_cold and ff_hot, and 43.3, 43.1 and 36.2 while comparing.
 
@@ -192,8 +191,11 @@ Ramp bench time step
 Sequencer reset at time zero
    With PD high from time zero and no edge on it, the asynchronous reset of ``always_ff @(... or negedge reset_n)`` never fires in plain Icarus, so the flops stay unknown until the first clock edge. A throwaway Icarus testbench showed this, and also that a 10 ns PD pulse, PD toggled with the clock stopped high and a BIASOK collapse all reset the sequencer. Under d_cosim the outputs are correct from time zero. The reset test, which must fail on any unknown output, is not built yet, and this case must be part of it.
 
-Phase generator margins
-   At ff_hot the least break-before-make gap is 0.52 ns and AZ2 opens 6.9 ns after AZ1 (phase bench). At ss_cold the compare switches close at 38.8 ns, which leaves 11.2 ns of compare against the 15 ns of the timing plan. AZ1 and AZ1_B differ by one inverter delay. The phase generator has been run with no mismatch samples.
+Phase generator margins and the settled fraction
+   Loaded by the extracted preamplifier, stage 2 and the latch, the phase generator gives a least break-before-make gap of 0.47 ns at ff_hot and AZ2 6.90 ns after AZ1 there. At ss_cold the compare switches close at 38.7 ns, which leaves 11.3 ns of compare against the 15 ns of the timing plan (phase bench, three corners). Both the phase delays and the stage time constants are made of res_high_po and MIM, so with res and cap high AZ2 opens later just as the stages need longer to settle. With the switch lines from the phase generator, the settled fraction is 0.754 at ss_cold (settling bench) and 0.776 at ff, 125 C, 1.98 V with res and cap high (crossings, on the 1 pF schematic), against the 0.85 of the design review's case 1. Every row holds at those corners. One attempt was made on a copy of the phase generator: shortening xr_late from l 118 to l 70 (74 kohm) raised s to 0.850 at ss_cold and 0.872 at the crossing, but AZ2 then opened only 5.6 ns after AZ1 at tt, and the offset_code0 spread at tt widened from -0.275 to 0.287 mV to -0.314 to 0.330 mV (``signoff sim signoff/sylis.toml offset --corner tt --samples 30``, 1 pF schematic). The change was not kept. AZ1 and AZ1_B differ by one inverter delay, and the phase generator has been run with no mismatch samples.
+
+Fingers on the extraction
+   The extraction simulates each finger as its own device, where the schematic has one device with nf. At ss_cold the preamplifier then runs at 26.3 uA of tail current against 29.9 uA on the schematic, while at tt the two agree. The stability bench first read gm from one nf=4 copy of the input device, which carries 1.5% more current than the four drawn fingers at ss_cold, and in a loop gain of 10 that error became 13% (10.6 against 9.2). The bench now reads gm from copies of the four drawn fingers.
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, and the work on the drawn preamplifier added cases 14 to 16. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,22 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference and which PD disables, is ANDed into BIASOK.
      - startup bench (BIASOK on a 1 us ramp), and the project's own rows on the ramp bench (whole macro, sequencer as kit cells) at every corner: ramp_early_ready and ramp_first_flag on a 20 us ramp, which pass, and ramp_hold_first_flag with the supply held where BIASOK first rises, which fails at ss_cold and ff_hot and stands on the pending list. The fix is therefore incomplete.
    * - 13
-     - The trip and latency rows are bound to the extracted circuit, and can pass on the schematic with no layout.
+     - The trip and latency rows are bound to the extracted circuit, and can pass on the schematic with no layout. A clock-to-gate coupling imbalance of 0.11 fF uses the whole 0.2 mV charge budget.
      - serious
-     - The drawn preamplifier, its configuration of kind analog and benches that include the extracted netlist are later work. A clock-to-gate coupling imbalance of 0.11 fF uses the whole 0.2 mV charge budget, so it must be budgeted with the floorplan.
-     - not covered yet. The layout and extraction stand on the pending list.
+     - The preamplifier, its switches and its storage capacitors are drawn mirrored about one axis, with AZ1 and AZ1_B across the whole cell and SAZ_B and CMP_B across the switch well, so each line passes both halves alike. Every bench of the sign-off configuration that holds the preamplifier simulates its extraction.
+     - the preamplifier's own configuration (DRC, LVS, extraction and the residual offset row on the drawn cell), trip and latency on the extraction, and the extracted couplings in the design notes (at most 0.0001 fF apart). The planted layout fault, a 0.54 fF imbalance, is caught by the residual offset row.
+   * - 14
+     - Feeding the stability bench and the chain, fbswitch, headroom and settling review benches from an ideal PTAT source, controlled mirrors and timed sources hid what the real blocks do. With the phase generator's own timing, the settled fraction at ss_cold is 0.74 against the 0.85 of case 1.
+     - serious for the benches
+     - The five benches run on sylis_core, fed by sylis_bias, sylis_dac and sylis_phase. A shorter AZ2 delay raised the settled fraction but widened the offset spread at tt, so it was not kept.
+     - the stability bench at every corner, and the review runs in the design notes. The settled fraction stands as an open point there.
+   * - 15
+     - The corners cross supply with process and temperature only one way, and the passives only with the transistors of the same side.
+     - check
+     - Each block's shortest bench is run at ss, -40 C, 1.98 V, at ff, 125 C, 1.62 V, and with the passives against the transistors (``make crossings``).
+     - the crossings table in the design notes. Every row met, and the compare window and the settled fraction are short at some crossings.
+   * - 16
+     - The noise estimate missed the 150 uV stretch row at every corner (212 uV at tt).
+     - stretch row
+     - The bench counted the plates' wideband noise that the gates follow through C_IN but never hold. It now integrates the voltage across the capacitors. C_IN was raised to 1.5 pF before the preamplifier was drawn.
+     - noise bench at every corner, with the attempt's figures in the design notes.
