@@ -53,3 +53,31 @@ review: rtl
 	  signoff sim signoff/sylis.toml $$bench --corner $$corner --samples 0 $${at:+--at $$at} > $$out 2>&1 || { cat $$out; exit 1; }; \
 	  head -n 2 $$out; \
 	done
+
+# ramp bench with the supply held at fixed levels, and the release threshold, outside CI
+RAMP_LEVELS := 1.0,1.1,1.2,1.3,1.4,1.5,1.6
+RAMP_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: ramp-sweep
+ramp-sweep: rtl
+	@mkdir -p build/ramp-sweep
+	signoff sim signoff/sylis.toml release --corner $(RAMP_CORNERS) --samples 0 -j 3 --out build/ramp-sweep/release > build/ramp-sweep/release.txt 2>&1 || { cat build/ramp-sweep/release.txt; exit 1; }
+	signoff sim signoff/sylis.toml ramp --corner $(RAMP_CORNERS) --samples 0 -j 3 --at hold_vdd=$(RAMP_LEVELS) --out build/ramp-sweep/ramp > build/ramp-sweep/ramp.txt 2>&1 || { cat build/ramp-sweep/ramp.txt; exit 1; }
+	@printf "%-8s %-7s %-7s\n" corner rise_V fall_V
+	@for log in build/ramp-sweep/release/spec/release/*/run.log; do \
+	  awk -v run=$$(basename $$(dirname $$log)) '$$2 == "=" { value[$$1] = $$3 } \
+	    END { printf "%-8s %-7.3f %-7.3f\n", run, value["biasok_rise_vdd"], value["biasok_fall_vdd"] }' $$log; \
+	done
+	@printf "%-8s %-5s %-7s %-6s %-6s %-6s %-6s %s\n" corner held biasok ready wrong cycles cpu_s result
+	@bad=0; for log in build/ramp-sweep/ramp/spec/ramp/*/run.log; do \
+	  run=$$(basename $$(dirname $$log)); \
+	  awk -v corner=$${run%_hold_vdd_*} -v held=$${run##*_} '$$2 == "=" { value[$$1] = $$3 } \
+	    /^Total analysis time/ { cpu = $$NF } \
+	    END { biasok = ("biasok_vdd" in value) ? sprintf("%.3f", value["biasok_vdd"]) : "low"; \
+	      ready = value["ready_rose"] == 1 ? "high" : "low"; \
+	      wrong = ("wrong_first_flag" in value) ? value["wrong_first_flag"] : "-"; \
+	      cycles = ("wake_cycles" in value) ? value["wake_cycles"] : "-"; \
+	      good = ("ready_rose" in value) && ("wake_missed" in value) && value["wake_missed"] == 0 && value["early_ready"] == 0 && (ready == "low" || wrong == 0); \
+	      printf "%-8s %-5s %-7s %-6s %-6s %-6s %-6.0f %s\n", corner, held, biasok, ready, wrong, cycles, cpu, good ? "ok" : "FAIL"; \
+	      exit !good }' $$log || bad=1; \
+	done; exit $$bad

@@ -1,18 +1,22 @@
 sylis supply ramp with PD low, READY held until the bias has headroom
-.param tramp={2u + 20u*(vdd - 1)/vdd} hold=0
+.param hold=0 hold_vdd=0
+.param target={hold_vdd > 0 ? hold_vdd : vdd}
+.param fast_end={min(1.2, target - 0.05)}
+.param tramp={1u + (target - fast_end)/0.15e6}
 .csparam tramp={tramp}
 .csparam hold={hold}
-.csparam vdd_end={vdd}
+.csparam hold_vdd={hold_vdd}
+.csparam vdd_end={target}
 .include $ROOT/spice/sylis_core.spice
 .include $ROOT/spice/sylis_gl.spice
 .include $ROOT/build/rtl/sylis_seq_cells.spice
 .include $ROOT/benches/lib/strap.inc
 xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis_gl
 
-* supply ramp from 0 V, to 1 V in 2 us and then at the final supply over 20 us, then held;
-* with hold=1 the bench freezes it where BIASOK first rises, the limit of an arbitrarily
-* slow ramp
-vramp ramp 0 pwl(0 0 2u 1 {tramp} {vdd})
+* supply ramp from 0 V, to 1.2 V in 1 us and then at 0.15 V/us to the final supply or to
+* hold_vdd, then held; with hold=1 the bench freezes it where BIASOK first rises, the limit of
+* an arbitrarily slow ramp
+vramp ramp 0 pwl(0 0 1u {fast_end} {tramp} {target})
 vheld held 0 dc 0
 vfrozen frozen 0 dc 0
 bsup supply 0 v = v(frozen) > 0.5 ? v(held) : v(ramp)
@@ -61,19 +65,19 @@ echo "strap drop $&drop_mv mV at $&temp_c C"
 setplot const
 let half_current = $current_value/4
 let period = 50n
-let step = 5*period
-let tstop = tramp + 6u
+let step = 2*period
+let tstop = tramp + 5u
 let tnext = step + 3n
 let checks = 0
 let last = floor((tstop - tnext)/step)
 let is_ready = 0
 
-* keep the 0.1 ns step limit, because with 1 ns steps the counter flops race below
-* about 1.3 V and the wake count comes out wrong
+* 0.5 ns steps, because with 1 ns steps the counter flops race and the wake count comes
+* out wrong, below 1.3 V and in one run at 1.5 V
 stop when time > $&tnext
-tran 0.1n $&tstop
+tran 0.5n $&tstop
 
-* every 0.25 us until READY and BIASOK are both high
+* every 0.1 us until READY and BIASOK are both high
 let frozen = 0
 while checks < last
   let n = length(time)
@@ -85,7 +89,7 @@ while checks < last
         alter vheld dc = $&vheld
         alter vfrozen dc = 1
         let frozen = 1
-        echo "supply held at $&vheld V once BIASOK rose"
+        echo "held_vdd = $&vheld"
       end
     end
   end
@@ -163,13 +167,29 @@ if is_ready > 0.5
   let ready_vdd = vdd_ready
   let ready_us = t_ready*1e6
   let ready_after_biasok_us = (t_ready - t_biasok)*1e6
+  let wake_cycles = floor((t_ready - 25n)/period) - floor((t_biasok - 25n)/period)
   echo "ready_vdd = $&ready_vdd"
   echo "ready_us = $&ready_us"
   echo "ready_after_biasok_us = $&ready_after_biasok_us"
+  echo "wake_cycles = $&wake_cycles"
   echo "wrong_first_flag = $&wrong_first_flag"
 else
   echo "READY never rose with BIASOK high, no ready figures"
 end
+let ready_rose = is_ready
+echo "ready_rose = $&ready_rose"
+
+* READY still low long after BIASOK rose
+let wake_missed = 0
+let n = length(time)
+if is_ready < 0.5
+  if ok_level[n-1] > 0
+    if time[n-1] - t_biasok > 4u
+      let wake_missed = 1
+    end
+  end
+end
+echo "wake_missed = $&wake_missed"
 rusage time
 .endc
 .end

@@ -151,8 +151,25 @@ xmhlb hcb hca VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xmhclp hcb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhdinv hcb VSS VSS VDD VDD head_b sky130_fd_sc_hd__inv_1
 
+* supply detector
+* the grounded-gate stack outruns a sink of i_ref only once vdd exceeds the mirror's vsg at four
+* times its current density, about 0.25 v above the supply that the loop itself needs
+xmsdet1 sdet1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four mirror units in series, a quarter of the mirror's w/l
+xmsdet2 sdet2 VSS sdet1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsdet3 sdet3 VSS sdet2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsdet4 supply_ok VSS sdet3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmssink1 supply_ok nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter loop unit, i_ref/4 each
+xmssink2 supply_ok nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmssink3 supply_ok nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmssink4 supply_ok nb shys VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ switched quarter, about 80 mv of hysteresis
+xmshys shys supply_low VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at i_ref/4
+* clear the detector while the start-up injects, because the sink carries no current yet and
+* the stack would pass a glitch to biasok as sense falls
+xmsclr supply_ok start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, far stronger than the stack below 1.2 v
+xsupinv supply_ok VSS VSS VDD VDD supply_low sky130_fd_sc_hd__inv_1
+
 * bias detector
-xoknor sense PD head_b VSS VSS VDD VDD BIASOK sky130_fd_sc_hd__nor3_1
+xoknor sense PD head_b supply_low VSS VSS VDD VDD BIASOK sky130_fd_sc_hd__nor4_1
 
 * output mirrors
 xmib_pre_1 IB_PRE pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -181,4 +198,10 @@ cw_hcs hcs VSS 2f
 cw_hca hca VSS 1f
 cw_hcb hcb VSS 1f
 cw_head_b head_b VSS 1f
+cw_supply_ok supply_ok VSS 2f
+cw_supply_low supply_low VSS 1f
+cw_shys shys VSS 0.5f
+cw_sdet1 sdet1 VSS 0.5f
+cw_sdet2 sdet2 VSS 0.5f
+cw_sdet3 sdet3 VSS 0.5f
 .ends sylis_bias
