@@ -62,7 +62,7 @@ RAMP_CORNERS := tt,ss_cold,ff_hot
 ramp-sweep: rtl
 	@mkdir -p build/ramp-sweep
 	signoff sim signoff/sylis.toml release --corner $(RAMP_CORNERS) --samples 0 -j 3 --out build/ramp-sweep/release > build/ramp-sweep/release.txt 2>&1 || { cat build/ramp-sweep/release.txt; exit 1; }
-	signoff sim signoff/sylis.toml ramp --corner $(RAMP_CORNERS) --samples 0 -j 3 --at hold_vdd=$(RAMP_LEVELS) --out build/ramp-sweep/ramp > build/ramp-sweep/ramp.txt 2>&1 || { cat build/ramp-sweep/ramp.txt; exit 1; }
+	signoff sim signoff/sylis.toml ramp --corner $(RAMP_CORNERS) --samples 0 -j 3 --at hold=0 --at hold_vdd=$(RAMP_LEVELS) --out build/ramp-sweep/ramp > build/ramp-sweep/ramp.txt 2>&1 || { cat build/ramp-sweep/ramp.txt; exit 1; }
 	@printf "%-8s %-7s %-7s\n" corner rise_V fall_V
 	@for log in build/ramp-sweep/release/spec/release/*/run.log; do \
 	  awk -v run=$$(basename $$(dirname $$log)) '$$2 == "=" { value[$$1] = $$3 } \
@@ -71,7 +71,7 @@ ramp-sweep: rtl
 	@printf "%-8s %-5s %-7s %-6s %-6s %-6s %-6s %s\n" corner held biasok ready wrong cycles cpu_s result
 	@bad=0; for log in build/ramp-sweep/ramp/spec/ramp/*/run.log; do \
 	  run=$$(basename $$(dirname $$log)); \
-	  awk -v corner=$${run%_hold_vdd_*} -v held=$${run##*_} '$$2 == "=" { value[$$1] = $$3 } \
+	  awk -v corner=$${run%%_hold_*} -v held=$${run##*_} '$$2 == "=" { value[$$1] = $$3 } \
 	    /^Total analysis time/ { cpu = $$NF } \
 	    END { biasok = ("biasok_vdd" in value) ? sprintf("%.3f", value["biasok_vdd"]) : "low"; \
 	      ready = value["ready_rose"] == 1 ? "high" : "low"; \

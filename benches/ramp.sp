@@ -1,6 +1,7 @@
 sylis supply ramp with PD low, READY held until the bias has headroom
 .param hold=0 hold_vdd=0
-.param target={hold_vdd > 0 ? hold_vdd : vdd}
+.param final={vdd}
+.param target={hold_vdd > 0 ? hold_vdd : final}
 .param fast_end={min(1.2, target - 0.05)}
 .param tramp={1u + (target - fast_end)/0.15e6}
 .csparam tramp={tramp}
