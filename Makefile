@@ -62,14 +62,24 @@ RAMP_CORNERS := tt,ss_cold,ff_hot
 ramp-sweep: rtl
 	@mkdir -p build/ramp-sweep
 	signoff sim signoff/sylis.toml release --corner $(RAMP_CORNERS) --samples 0 -j 3 --out build/ramp-sweep/release > build/ramp-sweep/release.txt 2>&1 || { cat build/ramp-sweep/release.txt; exit 1; }
-	signoff sim signoff/sylis.toml ramp --corner $(RAMP_CORNERS) --samples 0 -j 3 --at hold=0 --at hold_vdd=$(RAMP_LEVELS) --out build/ramp-sweep/ramp > build/ramp-sweep/ramp.txt 2>&1 || { cat build/ramp-sweep/ramp.txt; exit 1; }
+	@echo "signoff sim signoff/sylis.toml ramp --corner $(RAMP_CORNERS) --samples 0 -j 3 --at hold=0 --at hold_vdd=$(RAMP_LEVELS)"
+	@# the rows fail on every level where READY stays low, so the table below judges each run
+	-@signoff sim signoff/sylis.toml ramp --corner $(RAMP_CORNERS) --samples 0 -j 3 --at hold=0 --at hold_vdd=$(RAMP_LEVELS) --out build/ramp-sweep/ramp > build/ramp-sweep/ramp.txt 2>&1
+	@$(MAKE) --no-print-directory ramp-table
+
+# table of the last ramp-sweep: a held level passes with READY low throughout or every flag right
+.PHONY: ramp-table
+ramp-table:
 	@printf "%-8s %-7s %-7s\n" corner rise_V fall_V
-	@for log in build/ramp-sweep/release/spec/release/*/run.log; do \
+	@bad=0; for log in build/ramp-sweep/release/spec/release/*/run.log; do \
 	  awk -v run=$$(basename $$(dirname $$log)) '$$2 == "=" { value[$$1] = $$3 } \
-	    END { printf "%-8s %-7.3f %-7.3f\n", run, value["biasok_rise_vdd"], value["biasok_fall_vdd"] }' $$log; \
-	done
-	@printf "%-8s %-5s %-7s %-6s %-6s %-6s %-6s %s\n" corner held biasok ready wrong cycles cpu_s result
-	@bad=0; for log in build/ramp-sweep/ramp/spec/ramp/*/run.log; do \
+	    END { good = ("biasok_rise_vdd" in value) && ("biasok_fall_vdd" in value); \
+	      if (good) printf "%-8s %-7.3f %-7.3f\n", run, value["biasok_rise_vdd"], value["biasok_fall_vdd"]; \
+	      else printf "%-8s missing\n", run; \
+	      exit !good }' $$log || bad=1; \
+	done; \
+	printf "%-8s %-5s %-7s %-6s %-6s %-6s %-6s %-6s %s\n" corner held biasok ready early wrong cycles cpu_s result; \
+	for log in build/ramp-sweep/ramp/spec/ramp/*/run.log; do \
 	  run=$$(basename $$(dirname $$log)); \
 	  awk -v corner=$${run%%_hold_*} -v held=$${run##*_} '$$2 == "=" { value[$$1] = $$3 } \
 	    /^Total analysis time/ { cpu = $$NF } \
@@ -78,6 +88,6 @@ ramp-sweep: rtl
 	      wrong = ("wrong_first_flag" in value) ? value["wrong_first_flag"] : "-"; \
 	      cycles = ("wake_cycles" in value) ? value["wake_cycles"] : "-"; \
 	      good = ("ready_rose" in value) && ("wake_missed" in value) && value["wake_missed"] == 0 && value["early_ready"] == 0 && (ready == "low" || wrong == 0); \
-	      printf "%-8s %-5s %-7s %-6s %-6s %-6s %-6.0f %s\n", corner, held, biasok, ready, wrong, cycles, cpu, good ? "ok" : "FAIL"; \
+	      printf "%-8s %-5s %-7s %-6s %-6s %-6s %-6s %-6.0f %s\n", corner, held, biasok, ready, value["early_ready"], wrong, cycles, cpu, good ? "ok" : "FAIL"; \
 	      exit !good }' $$log || bad=1; \
 	done; exit $$bad
