@@ -177,16 +177,85 @@ Input capacitors of 1.5 pF (one attempt, kept)
 
    The latency moved by 0.08 ns, within the bench's 0.1 ns time step, and every other binding figure kept or gained margin, so the larger capacitors were kept. The loop's unity-gain frequency fell from 56 to 38 MHz at tt and to 29.7 MHz at ss_cold, so the 21 ns of auto-zero hold about four closed-loop time constants at ss_cold. The whole-channel rows, which include the memory of the previous input, hold with that.
 
-Open points
------------
+Release at a low supply
+-----------------------
 
-First decision at a low supply (open)
-   The ramp bench holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp with PD low. With the supply held, flags were wrong at every corner in the clean-clone CI run: a false flag at half the threshold at tt (held at 1.13 V) and ff_hot (1.03 V), and at ss_cold (1.26 V) the second flag at twice the threshold low and the flag at half the threshold high. On the plain ramp every flag was correct at tt, ss_cold and ff_hot, with READY at 1.43, 1.51 and 1.78 V (``signoff sim`` of the ramp bench, two-slope ramp, 0.1 ns steps).
+BIASOK also waits for a supply detector in sylis_bias. Four of the reference's PMOS mirror units (W 2 um, L 4 um) in series, with their gates grounded, work against a sink of I_REF mirrored from the loop, so the detector trips only when VDD exceeds the mirror's VSG at four times its current density. That is about 0.25 V above the supply at which the loop leaves its starved region, and at 1.5 V the reference is within 4% of its final value at every corner. The PMOS threshold falls with temperature while the PTAT current rises, so the release stays between 1.44 and 1.54 V at every corner and crossing. A quarter of the sink is switched off once the detector trips, which gives 70 to 80 mV of hysteresis. The sink carries no current in power-down. The detector adds 0.8 uA of active current at tt (107.3 against 106.5 uA) and 1.25 nA of power-down leakage at ff_hot.
 
-   Two causes were found. BIASOK rises once the start-up has finished, at 1.13 V (tt), 1.24 V (ss_cold) and 1.03 V (ff_hot), and the headroom detector never holds it back on these ramps, because its PTAT reference is itself near 0 V until the loop runs. At that point the reference current is only about 30% of its final value and still depends on the supply up to about 1.4 V, so the threshold is low. In a run of the ramp bench at tt with its final supply lowered to 1.16 V, the threshold at READY was 1.42 mV against 4.0 mV and the first flag at half the nominal threshold was high. The phase generator also loses its timing at low supply: at ss_cold and 1.3 V AZ1 closed at 15.2 ns, AZ2 opened at 41.8 ns and the compare switches closed at 47.3 ns, which leaves 2.7 ns of compare (phase bench, ss_cold at 1.3 V), while the comparator chain with ideal timing decided every input there (chain bench) with tail VDS of 0.19 V (headroom run). A release condition is needed that waits for the reference to settle and tracks the logic's threshold voltages. Raising the detector's PTAT reference alone would also raise its release at ff_hot toward the 1.62 V lowest supply. The row stands on the pending list, and no attempt to meet it has been made yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - BIASOK rises at
+     - BIASOK falls at
+   * - tt
+     - 1.489 V
+     - 1.407 V
+   * - ss_cold
+     - 1.481 V
+     - 1.411 V
+   * - ff_hot
+     - 1.500 V
+     - 1.413 V (headroom detector)
+   * - ss, -40 C (``--at vdd=1.98``)
+     - 1.483 V
+     - 1.407 V
+   * - ff, 125 C (``--at vdd=1.62``)
+     - 1.498 V
+     - 1.416 V
+   * - ss, -40 C, res and cap low
+     - 1.536 V
+     - 1.463 V
+   * - ff, 125 C, res and cap high
+     - 1.439 V (headroom detector)
+     - 1.417 V
+
+The figures come from the release bench (``signoff sim signoff/sylis.toml release --corner C --samples 0``), and the last two from the same bench on a scratch configuration with those corners. The highest release, 1.536 V, lies 84 mV below the lowest supply. Before the change BIASOK rose when the start-up finished, at 1.13, 1.24 and 1.03 V (tt, ss_cold, ff_hot), with the reference at about 30% of its final value, and the phase generator left 2.7 ns of compare at ss_cold and 1.3 V. With the supply held where BIASOK now first rises, the ramp bench gives correct flags at 1.515, 1.500 and 1.515 V (``--at hold=1``), and the phase generator leaves 9.3 ns of compare at ss_cold and 1.5 V. On the plain ramp READY rises with correct flags at every corner, at ff_hot with 1.62 V and with the passives crossed at 1.62 V.
+
+Held-supply sweep
+   ``make ramp-sweep`` ramps VDD from 0 with PD low to a level between 1.0 and 1.6 V and holds it there. The table was printed by ``make ramp-table`` from the 21 runs of 2026-12-24 on the schematic preamplifier. A level passes when READY stays low for the whole run, or when every flag is correct.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Held at
+        - tt
+        - ss_cold
+        - ff_hot
+      * - 1.0 V
+        - READY low
+        - READY read high once (miss)
+        - READY low
+      * - 1.1 to 1.4 V
+        - READY low
+        - READY low
+        - READY low
+      * - 1.5 V
+        - flags correct, 67 cycles
+        - flags correct, 67 cycles
+        - flags correct, 67 cycles
+      * - 1.6 V
+        - flags correct, 67 cycles
+        - flags correct, 67 cycles
+        - flags correct, 67 cycles
+
+READY read high at ss_cold and 1.0 V (open)
+   The ramp bench reads READY against half the final supply, 0.5 V here. On the way up, READY reached 0.50001 V at 0.935 us with VDD at 0.887 V and BIASOK at 0.027 V. At that supply the ss, -40 C logic does not switch yet, and every sequencer node sits near 0.56 of VDD. From 1.5 us to the end of the run READY stayed at 4.5 nV. No decision was made, but the check is not met. A READY output held low below the logic's working supply, for example a pull-down that the bias block releases, would remove it. No attempt has been made yet.
+
+Detector too strong
+   A single grounded-gate pfet of W 0.5 um, L 4 um against a sink of I_REF never pulled its node low, which stayed 0.2 to 0.3 V below VDD from 0.9 to 1.8 V at tt (throwaway slow-ramp deck). The narrow device was far stronger than a quarter of the W 2 um unit it had been sized from. It was replaced by four mirror units in series.
+
+BIASOK glitch at the end of the start-up
+   With the supply frozen where BIASOK first rose (ramp bench, tt, hold=1), the first detector released at 1.245 V. The detector node sits at VDD while the loop carries no current, so BIASOK rose as the start-up's sense node fell, before the sink could pull the node low. A minimum nfet gated by the start-up signal now clears the node while the start-up injects.
 
 Ramp bench time step
-   The ramp bench first capped the time step at 1 ns, which was checked only on a 2 us ramp that reaches the full supply before READY. Below about 1.3 V the cap made the sequencer's counter flops race: at ss_cold the wake count came out one short, and at tt with the supply ending at 1.16 V the counter skipped its final count and READY never rose. The bench now keeps the 0.1 ns step, and to pay for it the supply ramps to 1 V in 2 us before the slow part, which keeps the release region unchanged. The held-supply figures of the first version were rerun.
+   With 1 ns steps the sequencer's counter flops race. Below about 1.3 V the wake count came out one short, and at ss_cold held at 1.5 V READY never rose in 5.7 us, while with 0.25 ns steps the same case raised READY 3.35 us after BIASOK. The bench uses 0.5 ns steps and prints the number of clock cycles from BIASOK to READY (wake_cycles), which was 67 in all 34 runs that raised READY. The supply ramps to 1.2 V in 1 us and then at 0.15 V/us. The six CI runs of the bench took 2680 CPU s against 3768 s before, with other work sharing the machine.
+
+Release threshold bench
+   A slow supply ramp in the startup bench, to read the release threshold, cost 50 CPU s against 0.6 s. It was moved to a bench of its own (release), with 20 ns steps.
+
+Open points
+-----------
 
 Sequencer reset at time zero
    With PD high from time zero and no edge on it, the asynchronous reset of ``always_ff @(... or negedge reset_n)`` never fires in plain Icarus, so the flops stay unknown until the first clock edge. A throwaway Icarus testbench showed this, and also that a 10 ns PD pulse, PD toggled with the clock stopped high and a BIASOK collapse all reset the sequencer. Under d_cosim the outputs are correct from time zero. The reset test, which must fail on any unknown output, is not built yet, and this case must be part of it.

@@ -68,10 +68,10 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - All three terms are budgeted. The row prints its miss.
      - noise bench at every corner, from .noise plus the sampled kT/C, reported as an estimate.
    * - 12
-     - On a slow supply ramp with PD low, BIASOK rose near VDD = 1 V, and READY followed while the preamplifier had no headroom.
+     - On a slow supply ramp with PD low, BIASOK rose near VDD = 1 V, and READY followed while the preamplifier had no headroom. With the supply held where BIASOK first rose (1.03 to 1.24 V), the reference was at 30% of its value and flags were wrong at every corner.
      - serious
-     - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference and which PD disables, is ANDed into BIASOK.
-     - startup bench (BIASOK on a 1 us ramp), and the project's own rows on the ramp bench (whole macro, sequencer as kit cells) at every corner: ramp_early_ready and ramp_first_flag on a 20 us ramp, which pass, and ramp_hold_first_flag with the supply held where BIASOK first rises, which fails at ss_cold and ff_hot and stands on the pending list. The fix is therefore incomplete.
+     - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference, and a supply detector, four of the reference's PMOS mirror units against a sink of I_REF, are ANDed into BIASOK. Both are disabled by PD. The release lies between 1.44 and 1.54 V at every corner and crossing.
+     - the release bench, the startup bench, and the project's own rows on the ramp bench (whole macro, sequencer as kit cells) at every corner, ramped and held where BIASOK first rises. ``make ramp-sweep`` holds the supply at 1.0 to 1.6 V, where one case is still open: at ss_cold and 1.0 V READY read above half the supply once during the ramp, before the logic switches.
    * - 13
      - The trip and latency rows are bound to the extracted circuit, and can pass on the schematic with no layout. A clock-to-gate coupling imbalance of 0.11 fF uses the whole 0.2 mV charge budget.
      - serious

@@ -22,9 +22,9 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 
 | Cell | File | Contents |
 |---|---|---|
-| sylis_bias | spice/sylis_bias.spice | beta multiplier (K = 8), start-up, power-down clamps, mirrors, BIASOK with a headroom detector |
+| sylis_bias | spice/sylis_bias.spice | beta multiplier (K = 8), start-up, power-down clamps, mirrors, BIASOK with a headroom detector and a supply detector |
 | sylis_dac | spice/sylis_dac.spice | 7-unit tap string, NMOS sink, PMOS tap tree, replica string and tree for SENSE_N |
-| sylis_preamp | spice/sylis_preamp.spice | NMOS pair, res_high_po loads, 1 pF MIM input capacitors, sense, compare and feedback switches |
+| sylis_preamp | spice/sylis_preamp.spice, layout/sylis_preamp.py | NMOS pair, res_high_po loads, 1.5 pF MIM input capacitors, sense, compare and feedback switches; drawn with gdstk and simulated extracted |
 | sylis_stage2 | spice/sylis_stage2.spice | NMOS pair, resistor loads, MIM output capacitors, reset switches |
 | sylis_latch | spice/sylis_latch.spice | StrongARM latch with a set-reset latch |
 | sylis_phase | spice/sylis_phase.spice | release delay, AZ2 delay, break-before-make, switch and latch clock drivers |
@@ -75,7 +75,7 @@ The three ramp rows are the project's own. They ramp VDD from 0 with PD low and 
 
 ## Setting up and running
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off tool of the project, which judges every row. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt (gdstk among them), and `signoff`, the sign-off tool of the project, which judges every row. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The main job, the channel at the typical corner, builds the sequencer and runs the trip bench. It prints the code 4 trip point and the FLAG sequence of the ramp to twice the threshold and back:
 
@@ -83,16 +83,17 @@ The main job, the channel at the typical corner, builds the sequencer and runs t
 make
 ```
 
-The tests, first the Python tests of the project's own measurements and then `signoff run` on each configuration in signoff/:
+The tests, first the Python tests of the project's own measurements, then the preamplifier's GDS from its script, then `signoff run` on each configuration in signoff/: sylis.toml (kind models, the whole channel with the extracted preamplifier) and sylis_preamp.toml (kind analog, DRC, LVS, extraction and the residual offset of the drawn cell):
 
 ```
 make check
 ```
 
-`make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make layout` writes build/gds/sylis_preamp.gds, and `make doc/sylis_preamp_layout.png` redraws the layout picture from it with KLayout. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml, and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). These targets run outside CI, and their figures are recorded in the design notes. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
 ## Documents
 
 - doc/design_review.rst: the plan review's findings, their fixes and the runs that cover them.
 - doc/design_notes.rst: design failures with their cause and fix, and the open points.
 - doc/bench_cpu.rst: the CPU time of each bench in the last full run.
+- doc/sylis_preamp_layout.png: the drawn preamplifier, made from the GDS by layout/render.py.
