@@ -26,8 +26,14 @@ abridge_out [ready_d flag_d lclk_d phase_d] [ready_a flag_a lclk_a phase_a] syli
 * sequencer outputs
 xout_phase phase_a VSS VSS VDD VDD PHASE sky130_fd_sc_hd__buf_2
 xout_lclk lclk_a VSS VSS VDD VDD LCLK sky130_fd_sc_hd__buf_2
-xout_flag flag_a VSS VSS VDD VDD FLAG sky130_fd_sc_hd__buf_4
-xout_ready ready_a VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_4
+* FLAG and READY are forced low while BIASOK is low, because below about 1 V the
+* sequencer's nodes sit near mid-supply, while BIASOK is held low by the bias block
+xout_biasok BIASOK VSS VSS VDD VDD biasok_n sky130_fd_sc_hd__inv_1
+xout_flag_n flag_a VSS VSS VDD VDD flag_n sky130_fd_sc_hd__inv_1
+xout_ready_n ready_a VSS VSS VDD VDD ready_n sky130_fd_sc_hd__inv_1
+xout_flag flag_n biasok_n VSS VSS VDD VDD FLAG sky130_fd_sc_hd__nor2_4
+xout_ready ready_n biasok_n VSS VSS VDD VDD READY sky130_fd_sc_hd__nor2_4
+cw_biasok_n biasok_n VSS 2f
 cw_phase PHASE VSS 5f
 cw_lclk LCLK VSS 5f
 
