@@ -177,6 +177,67 @@ Input capacitors of 1.5 pF (one attempt, kept)
 
    The latency moved by 0.08 ns, within the bench's 0.1 ns time step, and every other binding figure kept or gained margin, so the larger capacitors were kept. The loop's unity-gain frequency fell from 56 to 38 MHz at tt and to 29.7 MHz at ss_cold, so the 21 ns of auto-zero hold about four closed-loop time constants at ss_cold. The whole-channel rows, which include the memory of the previous input, hold with that.
 
+Crossings
+---------
+
+Each block's shortest bench was run once at the four crossings of signoff/review/crossings.toml by ``make crossings`` on 2026-12-24, with the extracted preamplifier and 1.5 pF input capacitors (``signoff sim signoff/review/crossings.toml BENCH --corner C --samples 0``). The crossings are ss at -40 C and 1.98 V with res and cap high, ff at 125 C and 1.62 V with res and cap low, ss at -40 C and 1.62 V with res and cap low, and ff at 125 C and 1.98 V with res and cap high. The sequencer in d_cosim was also run there, and the bias block's own benches are given under the release at a low supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, -40 C, 1.98 V
+     - ff, 125 C, 1.62 V
+     - ss, -40 C, rc low
+     - ff, 125 C, rc high
+   * - dac: code 4 and step (mV), VTH and SNP time constants (ns)
+     - 3.347, 0.837, 2.27 and 2.28
+     - 5.108, 1.277, 2.06 and 2.06
+     - 3.174, 0.793, 2.16 and 2.16
+     - 5.289, 1.322, 2.33 and 2.34
+   * - phase: AZ2 after AZ1, compare window, least gap (ns), current (uA)
+     - 8.80, 14.09, 0.65, 17.4
+     - 7.42, 15.42, 0.57, 13.7
+     - 7.44, 14.91, 0.67, 12.7
+     - 10.15, 12.87, 0.64, 19.4
+   * - headroom: stored level (V), tail VDS (V), A1*A2
+     - 1.554, 0.743 and 0.734, 77.2
+     - 0.959, 0.327 and 0.322, 68.5
+     - 1.225, 0.454 and 0.445, 59.7
+     - 1.267, 0.598 and 0.594, 89.7
+   * - settling: settled fraction, residue (uV)
+     - 0.856, 10.2
+     - 0.933, -1.0
+     - 0.943, 0.8
+     - 0.784, 9.5
+   * - stability: loop gain, unity gain (MHz), phase margin (deg)
+     - 9.87, 28.3, 108.2
+     - 9.85, 40.7, 109.3
+     - 8.95, 41.6, 113.6
+     - 10.96, 28.5, 106.3
+   * - fbswitch: stored level (V), switch at most (kohm)
+     - 1.555, 0.82
+     - 0.960, 1.83
+     - 1.227, 1.41
+     - 1.268, 1.13
+   * - chain: threshold (mV), wrong decisions
+     - 3.348, 0
+     - 5.111, 0
+     - 3.176, 0
+     - 5.291, 0
+   * - seq_cosim: READY (us), first flag wrong
+     - 3.835, 0
+     - 3.835, 0
+     - 3.836, 0
+     - 3.835, 0
+   * - trip: trip ratio, wrong decisions
+     - 1.076, 0
+     - 0.964, 0
+     - not run
+     - not run
+
+Every row holds at the crossings, and no block stops working. Two planned figures are missed. The settled fraction is 0.784 at ff, 125 C, 1.98 V with res and cap high, and the compare window 12.9 ns there, against 0.85 and 15 ns (see the phase generator's margins under open points). The stored level at ff, 125 C, 1.62 V, 0.959 V, stays inside the 0.89 to 1.55 V of the plan, with 0.32 V of tail VDS.
+
 Release at a low supply
 -----------------------
 
@@ -224,7 +285,7 @@ Held-supply sweep
         - ff_hot
       * - 1.0 V
         - READY low
-        - READY read high once (miss)
+        - READY read high once, before the output gate; READY low after it
         - READY low
       * - 1.1 to 1.4 V
         - READY low
@@ -239,8 +300,8 @@ Held-supply sweep
         - flags correct, 67 cycles
         - flags correct, 67 cycles
 
-READY read high at ss_cold and 1.0 V (open)
-   The ramp bench reads READY against half the final supply, 0.5 V here. On the way up, READY reached 0.50001 V at 0.935 us with VDD at 0.887 V and BIASOK at 0.027 V. At that supply the ss, -40 C logic does not switch yet, and every sequencer node sits near 0.56 of VDD. From 1.5 us to the end of the run READY stayed at 4.5 nV. No decision was made, but the check is not met. A READY output held low below the logic's working supply, for example a pull-down that the bias block releases, would remove it. No attempt has been made yet.
+READY read high at ss_cold and 1.0 V
+   In the first sweep the ramp bench, which reads READY against half the final supply (0.5 V here), saw READY at 0.50001 V at 0.935 us, with VDD at 0.887 V and BIASOK at 0.027 V. At that supply the ss, -40 C logic does not switch yet and every sequencer node sits near 0.56 of VDD, while BIASOK is held low by the bias block's own gate, whose pull-down sees the full supply on its gate. FLAG and READY now leave the macro through a NOR gate with the inverse of BIASOK, so both are pulled low whenever BIASOK is low. The rerun of that case (``signoff sim signoff/sylis.toml ramp --corner ss_cold --at hold=0 --at hold_vdd=1.0``) gave no early READY, with 0.42 V the highest READY while BIASOK was low. The same bench held where BIASOK first rises at ss_cold (``--at hold=1``) still raised READY after 67 cycles with correct flags.
 
 Detector too strong
    A single grounded-gate pfet of W 0.5 um, L 4 um against a sink of I_REF never pulled its node low, which stayed 0.2 to 0.3 V below VDD from 0.9 to 1.8 V at tt (throwaway slow-ramp deck). The narrow device was far stronger than a quarter of the W 2 um unit it had been sized from. It was replaced by four mirror units in series.

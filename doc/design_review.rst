@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 12
      - On a slow supply ramp with PD low, BIASOK rose near VDD = 1 V, and READY followed while the preamplifier had no headroom. With the supply held where BIASOK first rose (1.03 to 1.24 V), the reference was at 30% of its value and flags were wrong at every corner.
      - serious
-     - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference, and a supply detector, four of the reference's PMOS mirror units against a sink of I_REF, are ANDed into BIASOK. Both are disabled by PD. The release lies between 1.44 and 1.54 V at every corner and crossing.
-     - the release bench, the startup bench, and the project's own rows on the ramp bench (whole macro, sequencer as kit cells) at every corner, ramped and held where BIASOK first rises. ``make ramp-sweep`` holds the supply at 1.0 to 1.6 V, where one case is still open: at ss_cold and 1.0 V READY read above half the supply once during the ramp, before the logic switches.
+     - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference, and a supply detector, four of the reference's PMOS mirror units against a sink of I_REF, are ANDed into BIASOK. Both are disabled by PD. The release lies between 1.44 and 1.54 V at every corner and crossing, and FLAG and READY are gated low while BIASOK is low.
+     - the release bench, the startup bench, and the project's own rows on the ramp bench (whole macro, sequencer as kit cells) at every corner, ramped and held where BIASOK first rises. ``make ramp-sweep`` holds the supply at 1.0 to 1.6 V. Its one miss, READY near mid-supply at ss_cold during the ramp to 1.0 V, was removed by gating FLAG and READY with BIASOK at the macro's outputs.
    * - 13
      - The trip and latency rows are bound to the extracted circuit, and can pass on the schematic with no layout. A clock-to-gate coupling imbalance of 0.11 fF uses the whole 0.2 mV charge budget.
      - serious
