@@ -129,6 +129,9 @@ The preamplifier is drawn by ``layout/sylis_preamp.py`` (``make layout``), 63 um
 
 The imbalance is far below the 0.11 fF that would use the whole 0.2 mV charge budget of case 13 of the design review. The extraction also puts about 42 fF of wiring in parallel with each input capacitor, and only 9.3 fF from each plate to ground against the 120 fF that the schematic had estimated.
 
+Residual offset of the drawn cell
+   The preamplifier bench (sylis_preamp configuration) reads the output step from the end of auto-zero to the end of compare with equal plates, and divides it by the gain from a 2 mV strap step two cycles later. The locked row runs its 30 samples at tt: -0.33 to 0.30 mV (mean -/+ 3 sigma) in the clean-clone CI run. Before the supply detector was added to the bias block, ``signoff sim signoff/sylis_preamp.toml preamp --corner ss_cold,ff_hot --samples 30`` gave sigma of 0.144 mV at ss_cold and 0.093 mV at ff_hot, -0.46 to 0.41 mV over both, and the same run at tt gave -0.27 to 0.28 mV. The ss_cold figure is the thinnest, with 0.04 mV of margin. These two corners were not rerun after the bias change.
+
 DRC faults while drawing
    The first drawings failed on contacts overlapping where the guard ring's horizontal and vertical tap strips crossed, on cuts 0.175 um wide because each cut edge was snapped to the 5 nm grid on its own, on pfet poly contacts 0.19 um from the p+ diffusion (licon.9 with psdm.5a asks for 0.235 um), on mcon columns reaching the ends of their met1 straps, on a tail drain via overlapping a pair source via, and on met3 pads under the minimum area. The guard ring's vertical strips now stop between the horizontal ones, cut centres are snapped before the edges are drawn, pfet poly contacts sit 0.32 um from the diffusion, the mcon columns stop 0.06 um short of the strap ends, the two straps share one via, and met3 pads are 0.5 um square. The sense switch drains first had no met1 strap to the plate bar, which LVS showed as platep split in two nets.
 
@@ -326,6 +329,9 @@ Phase generator margins and the settled fraction
 
 Fingers on the extraction
    The extraction simulates each finger as its own device, where the schematic has one device with nf. At ss_cold the preamplifier then runs at 26.3 uA of tail current against 29.9 uA on the schematic, while at tt the two agree. The stability bench first read gm from one nf=4 copy of the input device, which carries 1.5% more current than the four drawn fingers at ss_cold, and in a loop gain of 10 that error became 13% (10.6 against 9.2). The bench now reads gm from copies of the four drawn fingers.
+
+CI time (open)
+   The clean-clone ``.ci/run`` of 2026-12-24 took 66 minutes, against the 30 minutes that CI aims at, while other simulations shared the machine for its first half (doc/bench_cpu.rst). Its runs took 27057 CPU s in all, of which the trip bench took 16504. Alone on the idle machine afterwards, the trip bench at tt (``signoff sim signoff/sylis.toml trip --corner tt --samples 0``) reached the end of the wake count after 175.5 CPU s, against 308.9 s for the same point of the CI run's first sample, so the whole run would take about 15400 CPU s on an idle machine, or about 32 minutes of spec check if eight runs kept the machine full, before the planted faults and the preamplifier configuration (about 5 minutes). The extracted preamplifier costs about 1.5 times as much per run as its schematic (offset bench at tt, 76.5 against 51.7 CPU s, both under the same load). The trip, latency, wake and ripple benches pay the 3.2 us wake count in every run, and they are the place to shorten. No attempt has been made yet.
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.

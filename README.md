@@ -49,29 +49,30 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 
 ## Results
 
-All figures are from the schematic (transistor netlists with estimated junction areas and wire loads, no layout extracted), from the `signoff run signoff/sylis.toml` that `.ci/run` made in a clean clone on 2026-12-24, which ended SIGNOFF OPEN. The worst value over the corners and samples that the row names is given.
+The figures are from the `.ci/run` that was made in a clean clone on 2026-12-24: `signoff run signoff/sylis.toml` ended SIGNOFF OPEN (13 of 19 rows met, the six open ones on the pending list, the planted DAC fault caught) and `signoff run signoff/sylis_preamp.toml` ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the residual offset row and the planted layout fault). In the models configuration the preamplifier is simulated from its extracted layout (capacitance only) and the other blocks from their netlists, with estimated junction areas and wire loads. Rows whose bench holds the preamplifier are marked extracted. The worst value over the corners and samples that the row names is given.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.913 to 1.151 | tt, ss_cold, ff_hot, 10 samples each | schematic |
-| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.28 to 0.29 mV | tt, 30 samples | schematic |
-| latency | at most 100 ns | 85.2 ns | tt, ss_cold, ff_hot | schematic |
-| wake | at most 5 us | 3.70 us | tt, ss_cold, ff_hot | schematic |
-| active_current | at most 170 uA | 106.5 uA | tt | schematic |
-| powerdown_current | at most 5 uA | 0.10 uA | ff_hot | schematic |
-| function | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 10 samples each | schematic |
-| function_tt | at most 0.5 mV | 0.029 mV | tt | schematic |
-| stability | at least 60 deg | 106.5 deg | tt, ss_cold, ff_hot | schematic |
-| startup | at most 2 us | 0.73 us | tt, ss_cold, ff_hot | schematic |
-| no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | schematic |
-| input_noise (stretch) | at most 150 uV | 252.5 uV, unmet | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C |
-| ramp_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, ramped and held | schematic |
-| ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1 V in 2 us, then the final supply over 20 us | schematic |
-| ramp_hold_first_flag (own row) | 0 wrong decisions | 1 at tt, 2 at ss_cold, 1 at ff_hot, unmet | tt, ss_cold, ff_hot, supply held where BIASOK rises | schematic |
+| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.896 to 1.113 | tt, ss_cold, ff_hot, 10 samples each | extracted preamplifier |
+| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.17 to 0.21 mV | tt, 30 samples | extracted preamplifier |
+| latency | at most 100 ns | 85.2 ns | tt, ss_cold, ff_hot | extracted preamplifier |
+| wake | at most 5 us | 3.70 us | tt, ss_cold, ff_hot | extracted preamplifier |
+| active_current | at most 170 uA | 107.9 uA | tt | extracted preamplifier |
+| powerdown_current | at most 5 uA | 0.097 uA | ff_hot | extracted preamplifier, sequencer as kit cells |
+| function | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 10 samples each | extracted preamplifier |
+| function_tt | at most 0.5 mV | 0.021 mV | tt | extracted preamplifier |
+| stability | at least 60 deg | 108.4 deg | tt, ss_cold, ff_hot | extracted preamplifier |
+| startup | at most 2 us | 0.75 us | tt, ss_cold, ff_hot | schematic (bias block) |
+| preamp_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.33 to 0.30 mV | tt, 30 samples | drawn preamplifier, extracted |
+| no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | extracted preamplifier |
+| input_noise (stretch) | at most 150 uV | 135.9 uV | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C, extracted preamplifier |
+| ramp_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, ramped and held | extracted preamplifier, sequencer as kit cells |
+| ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1.2 V in 1 us, then 0.15 V/us | extracted preamplifier, sequencer as kit cells |
+| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.515, 1.500 and 1.515 V | extracted preamplifier, sequencer as kit cells |
 | model_trip | within 0.3 mV | not built | | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | |
 
-The three ramp rows are the project's own. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises (1.13, 1.24 and 1.03 V at tt, ss_cold and ff_hot), which stands for an arbitrarily slow ramp. That case is not met yet and is described in the design notes. The trip point and latency rows are bound by the specification to the extracted preamplifier. The drawn preamplifier is not built yet, so these figures are schematic figures and the layout stands on the pending list. The rows and parts not yet built are listed with their reasons in signoff/pending, which CI prints.
+The three ramp rows are the project's own. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector, so it rises at 1.44 to 1.54 V at every corner and crossing. The locked preamp_residual_offset row runs its 30 samples at the typical corner. The same bench with 30 samples at ss_cold and ff_hot, outside CI, gave -0.46 to 0.41 mV (design notes). The rows and parts not yet built are listed with their reasons in signoff/pending, which CI prints.
 
 ## Setting up and running
 
