@@ -183,7 +183,7 @@ Input capacitors of 1.5 pF (one attempt, kept)
 Crossings
 ---------
 
-Each block's shortest bench was run once at the four crossings of signoff/review/crossings.toml by ``make crossings`` on 2026-12-24, with the extracted preamplifier and 1.5 pF input capacitors (``signoff sim signoff/review/crossings.toml BENCH --corner C --samples 0``). The crossings are ss at -40 C and 1.98 V with res and cap high, ff at 125 C and 1.62 V with res and cap low, ss at -40 C and 1.62 V with res and cap low, and ff at 125 C and 1.98 V with res and cap high. The sequencer in d_cosim was also run there, and the bias block's own benches are given under the release at a low supply.
+Each block's shortest bench was run once at the four crossings of signoff/review/crossings.toml by ``make crossings`` on 2026-12-24, with the extracted preamplifier and 1.5 pF input capacitors (``signoff sim signoff/review/crossings.toml BENCH --corner C --samples 0``). The crossings are ss at -40 C and 1.98 V with res and cap high, ff at 125 C and 1.62 V with res and cap low, ss at -40 C and 1.62 V with res and cap low, and ff at 125 C and 1.98 V with res and cap high. The sequencer in d_cosim was also run there, and the bias block's own benches are given under the release at a low supply. The runs were made before the supply detector and the output gating were added to the bias block and the macro, except the trip run at ff, 125 C, 1.62 V, which had both. Neither change acts on these benches while the supply stays at its final value, apart from the time at which READY rises.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +325,7 @@ Sequencer reset at time zero
    With PD high from time zero and no edge on it, the asynchronous reset of ``always_ff @(... or negedge reset_n)`` never fires in plain Icarus, so the flops stay unknown until the first clock edge. A throwaway Icarus testbench showed this, and also that a 10 ns PD pulse, PD toggled with the clock stopped high and a BIASOK collapse all reset the sequencer. Under d_cosim the outputs are correct from time zero. The reset test, which must fail on any unknown output, is not built yet, and this case must be part of it.
 
 Phase generator margins and the settled fraction
-   Loaded by the extracted preamplifier, stage 2 and the latch, the phase generator gives a least break-before-make gap of 0.47 ns at ff_hot and AZ2 6.90 ns after AZ1 there. At ss_cold the compare switches close at 38.7 ns, which leaves 11.3 ns of compare against the 15 ns of the timing plan (phase bench, three corners). Both the phase delays and the stage time constants are made of res_high_po and MIM, so with res and cap high AZ2 opens later just as the stages need longer to settle. With the switch lines from the phase generator, the settled fraction is 0.754 at ss_cold (settling bench) and 0.776 at ff, 125 C, 1.98 V with res and cap high (crossings, on the 1 pF schematic), against the 0.85 of the design review's case 1. Every row holds at those corners. One attempt was made on a copy of the phase generator: shortening xr_late from l 118 to l 70 (74 kohm) raised s to 0.850 at ss_cold and 0.872 at the crossing, but AZ2 then opened only 5.6 ns after AZ1 at tt, and the offset_code0 spread at tt widened from -0.275 to 0.287 mV to -0.314 to 0.330 mV (``signoff sim signoff/sylis.toml offset --corner tt --samples 30``, 1 pF schematic). The change was not kept. AZ1 and AZ1_B differ by one inverter delay, and the phase generator has been run with no mismatch samples.
+   Loaded by the extracted preamplifier, stage 2 and the latch, the phase generator gives a least break-before-make gap of 0.47 ns at ff_hot and AZ2 6.90 ns after AZ1 there. At ss_cold the compare switches close at 38.7 ns, which leaves 11.3 ns of compare against the 15 ns of the timing plan (phase bench, three corners). Both the phase delays and the stage time constants are made of res_high_po and MIM, so with res and cap high AZ2 opens later just as the stages need longer to settle. With the switch lines from the phase generator, the settled fraction is 0.754 at ss_cold (settling bench) and 0.784 at ff, 125 C, 1.98 V with res and cap high (``make crossings``), against the 0.85 of the design review's case 1. Every row holds at those corners. One attempt was made on a copy of the phase generator: shortening xr_late from l 118 to l 70 (74 kohm) raised s to 0.850 at ss_cold and 0.872 at the crossing, but AZ2 then opened only 5.6 ns after AZ1 at tt, and the offset_code0 spread at tt widened from -0.275 to 0.287 mV to -0.314 to 0.330 mV (``signoff sim signoff/sylis.toml offset --corner tt --samples 30``, 1 pF schematic). The change was not kept. AZ1 and AZ1_B differ by one inverter delay, and the phase generator has been run with no mismatch samples.
 
 Fingers on the extraction
    The extraction simulates each finger as its own device, where the schematic has one device with nf. At ss_cold the preamplifier then runs at 26.3 uA of tail current against 29.9 uA on the schematic, while at tt the two agree. The stability bench first read gm from one nf=4 copy of the input device, which carries 1.5% more current than the four drawn fingers at ss_cold, and in a loop gain of 10 that error became 13% (10.6 against 9.2). The bench now reads gm from copies of the four drawn fingers.
