@@ -330,8 +330,50 @@ Phase generator margins and the settled fraction
 Fingers on the extraction
    The extraction simulates each finger as its own device, where the schematic has one device with nf. At ss_cold the preamplifier then runs at 26.3 uA of tail current against 29.9 uA on the schematic, while at tt the two agree. The stability bench first read gm from one nf=4 copy of the input device, which carries 1.5% more current than the four drawn fingers at ss_cold, and in a loop gain of 10 that error became 13% (10.6 against 9.2). The bench now reads gm from copies of the four drawn fingers.
 
-CI time (open)
-   The clean-clone ``.ci/run`` of 2026-12-24 took 66 minutes, against the 30 minutes that CI aims at, while other simulations shared the machine for its first half (doc/bench_cpu.rst). Its runs took 27057 CPU s in all, of which the trip bench took 16504. Alone on the idle machine afterwards, the trip bench at tt (``signoff sim signoff/sylis.toml trip --corner tt --samples 0``) reached the end of the wake count after 175.5 CPU s, against 308.9 s for the same point of the CI run's first sample, so the whole run would take about 15400 CPU s on an idle machine, or about 32 minutes of spec check if eight runs kept the machine full, before the planted faults and the preamplifier configuration (about 5 minutes). The extracted preamplifier costs about 1.5 times as much per run as its schematic (offset bench at tt, 76.5 against 51.7 CPU s, both under the same load). The trip, latency, wake and ripple benches pay the 3.2 us wake count in every run, and they are the place to shorten. No attempt has been made yet.
+CI time
+   The clean-clone ``.ci/run`` of 2026-12-24 took 66 minutes, against the 30 minutes that CI aims at, while other simulations shared the machine for its first half (doc/bench_cpu.rst). Its runs took 27057 CPU s in all, of which the trip bench took 16504. Alone on the idle machine afterwards, the trip bench at tt reached the end of the wake count after 175.5 CPU s, against 308.9 s for the same point of the CI run's first sample. The extracted preamplifier costs about 1.5 times as much per run as its schematic (offset bench at tt, 76.5 against 51.7 CPU s, both under the same load).
+
+   Cause. The trip, latency, wake, ripple and active benches run the sequencer co-simulated, and with an XSPICE device in the deck ngspice cuts trtol from its default of 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"). Their ``tran 0.1n`` also caps every step at 0.1 ns, through the 3.2 us wake count in which little moves. The core benches (offset, codes, noise, stability) have no XSPICE device and run at trtol 7.
+
+   Fix. benches/lib/wake.inc sets ``xtrtol = 7``, the variable that ngspice reads in place of that cut, and a maximum step of 0.5 ns; the clock, PD and strap-current edges are breakpoints. Measured with ``signoff sim signoff/sylis.toml trip --corner tt --samples 2`` and ``signoff sim signoff/sylis.toml latency wake active ripple --corner tt``, each run once as the committed benches and once with the change, on the idle machine, six runs at a time, 2026-12-24:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - trtol 1, 0.1 ns
+        - trtol 7, 0.5 ns
+        - trtol 7, 1 ns
+      * - trip ratio, samples 1 and 2
+        - 1.02886, 0.99085
+        - 1.02607, 0.99522
+        - 1.02607, 0.99524
+      * - trip run, CPU s
+        - 373, 377
+        - 98, 92
+        - 76, 77
+      * - latency, ns
+        - 83.306
+        - 83.222
+        -
+      * - wake, us
+        - 3.6475
+        - 3.6475
+        -
+      * - active current, uA
+        - 107.90
+        - 108.05
+        -
+      * - false trips (ripple)
+        - 0
+        - 0
+        -
+      * - latency, wake, active, ripple runs, CPU s
+        - 436, 532, 362, 390
+        - 135, 158, 139, 132
+        -
+
+   The trip ratio moves by 0.3% and 0.4%, against a row from 0.7 to 1.4 met at 0.896 to 1.113, and 0.5 ns gives the same trip ratio as 1 ns to four digits. The 0.5 ns step was kept, because the gate-level ramp bench has shown counter flops racing at 1 ns steps. Tried and not kept: a 0.5 ns step in the offset bench (already at trtol 7) moved two of four samples at tt by +10 and -14 uV, against a sigma of 49 uV, for less than half the CPU time (22 against 50 s), so the offset bench keeps its 0.1 ns. The search steps, the search windows and the ramp of the function row are unchanged.
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.
