@@ -16,11 +16,23 @@ channel: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so that one's planted faults and last long runs
+# overlap the other's work; each log is printed whole once both have ended
 signoff: rtl
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config, log in $$log"; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$failed
 
 check: test signoff
 

@@ -335,7 +335,7 @@ CI time
 
    Cause. The trip, latency, wake, ripple and active benches run the sequencer co-simulated, and with an XSPICE device in the deck ngspice cuts trtol from its default of 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"). Their ``tran 0.1n`` also caps every step at 0.1 ns, through the 3.2 us wake count in which little moves. The core benches (offset, codes, noise, stability) have no XSPICE device and run at trtol 7.
 
-   Fix. benches/lib/wake.inc sets ``xtrtol = 7``, the variable that ngspice reads in place of that cut, and a maximum step of 0.5 ns; the clock, PD and strap-current edges are breakpoints. Measured with ``signoff sim signoff/sylis.toml trip --corner tt --samples 2`` and ``signoff sim signoff/sylis.toml latency wake active ripple --corner tt``, each run once as the committed benches and once with the change, on the idle machine, six runs at a time, 2026-12-24:
+   Fix. benches/lib/wake.inc sets ``xtrtol = 7``, the variable that ngspice reads in place of that cut, and a maximum step of 1 ns; the clock, PD and strap-current edges are breakpoints. Measured with ``signoff sim signoff/sylis.toml trip --corner tt --samples 2`` and ``signoff sim signoff/sylis.toml latency wake active ripple --corner tt``, each run once as the committed benches and once with the change, on the idle machine, six runs at a time, 2026-12-24. The latency and wake runs with 1 ns steps were made later, with other work on the machine, so their CPU time is not given:
 
    .. list-table::
       :header-rows: 1
@@ -355,11 +355,11 @@ CI time
       * - latency, ns
         - 83.306
         - 83.222
-        -
+        - 83.072
       * - wake, us
         - 3.6475
         - 3.6475
-        -
+        - 3.6474
       * - active current, uA
         - 107.90
         - 108.05
@@ -373,7 +373,9 @@ CI time
         - 135, 158, 139, 132
         -
 
-   The trip ratio moves by 0.3% and 0.4%, against a row from 0.7 to 1.4 met at 0.896 to 1.113, and 0.5 ns gives the same trip ratio as 1 ns to four digits. The 0.5 ns step was kept, because the gate-level ramp bench has shown counter flops racing at 1 ns steps. Tried and not kept: a 0.5 ns step in the offset bench (already at trtol 7) moved two of four samples at tt by +10 and -14 uV, against a sigma of 49 uV, for less than half the CPU time (22 against 50 s), so the offset bench keeps its 0.1 ns. The search steps, the search windows and the ramp of the function row are unchanged.
+   The trip ratio moves by 0.3% and 0.4%, against a row from 0.7 to 1.4 met at 0.896 to 1.113, and 1 ns gives the same trip ratio as 0.5 ns to four digits. Tried and not kept: a 0.5 ns step in the offset bench (already at trtol 7) moved two of four samples at tt by +10 and -14 uV, against a sigma of 49 uV, for less than half the CPU time (22 against 50 s), so the offset bench keeps its 0.1 ns. The gate-level ramp bench keeps its 0.5 ns, because its counter flops race at 1 ns. The search steps, the search windows and the ramp of the function row are unchanged.
+
+   With a 0.5 ns step in the macro benches, the clean-clone ``.ci/run`` of commit 644df82 on the idle machine took 1938 s (32.3 minutes): 1556 s for the spec check (11046 CPU s, of which trip 4537, ramp 2804 and offset 1628), 174 s for the planted DAC fault and about 3 minutes for the preamplifier's configuration, one after the other. Two further changes followed. The macro benches take steps of up to 1 ns (76 against 95 CPU s a trip run at tt in the runs above), and ``make signoff`` runs the two configurations side by side, so that the planted faults and the preamplifier's configuration overlap the last long runs of the spec check.
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.

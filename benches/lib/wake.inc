@@ -4,11 +4,11 @@ let period = 50n
 let tnext = 2u + 3n
 stop when time > $&tnext
 * the co-simulated sequencer makes ngspice cut trtol to 1; xtrtol = 7 keeps its default, the
-* one the core benches run with, and steps of at most 0.5 ns (edges are breakpoints). Against
-* trtol 1 and 0.1 ns this moved the trip ratio at tt by -0.003 and +0.004, latency by -0.08 ns
-* and the active current by +0.15 uA, at a third of the CPU time (design notes, CI time)
+* one the core benches run with, and steps of at most 1 ns (edges are breakpoints). Against
+* trtol 1 and 0.1 ns this moved the trip ratio at tt by -0.003 and +0.004 at a fifth of the
+* CPU time (design notes, CI time)
 set xtrtol=7
-tran 0.1n $&tstop 0 0.5n
+tran 0.1n $&tstop 0 1n
 let vdd = v(supply)[0]
 let half = 0.5*vdd
 let mark_us = time[length(time)-1]*1e6
