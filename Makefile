@@ -126,3 +126,13 @@ ramp-table:
 	      printf "%-8s %-5s %-7s %-6s %-6s %-6s %-6s %-6.0f %s\n", corner, held, biasok, ready, value["early_ready"], wrong, cycles, cpu, good ? "ok" : "FAIL"; \
 	      exit !good }' $$log || bad=1; \
 	done; exit $$bad
+
+# model sweeps on the parameters of the model bench at tt, outside CI
+SWEEP := build/sweep
+
+.PHONY: sweep
+sweep: layout
+	@mkdir -p $(SWEEP)
+	signoff sim signoff/sylis.toml model --corner tt --samples 0 --out $(SWEEP)/bench > $(SWEEP)/bench.txt 2>&1 || { cat $(SWEEP)/bench.txt; exit 1; }
+	@head -n 2 $(SWEEP)/bench.txt
+	$(PYTHON) scripts/model_sweep.py $(SWEEP)/bench/spec/model/tt/model_params.txt $(SWEEP) | tee $(SWEEP)/summary.txt

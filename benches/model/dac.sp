@@ -1,0 +1,52 @@
+sylis_bias and sylis_dac threshold step at code 7 and bias start from pd falling
+
+* gear integration, because trapezoidal steps put false current spikes on the mirror outputs
+.option method=gear
+
+vsupply supply 0 {vdd}
+rsupply supply pad 1
+vcore core_src pad -3m
+rcore core_src core 2
+vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+rpd pd_src pd 1k
+cpd pd 0 0.3p
+vhigh code_high 0 {vdd}
+
+* reference with the preamplifier and stage 2 tails as loads
+xbias pad 0 pd ib_pre ib_st2 ib_dac biasok sylis_bias
+xlpre ib_pre ib_pre 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preamplifier tail mirror input
+xlst2 ib_st2 ib_st2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stage 2 tail mirror input
+xbiasok_load biasok 0 0 pad pad biasok_buf sky130_fd_sc_hd__buf_1
+
+* code 7, the whole string
+rc0 code_high c0 1k
+rc1 code_high c1 1k
+rc2 code_high c2 1k
+xdac pad 0 pd pad core c0 c1 c2 ib_dac vth snp sylis_dac
+
+* compare switches into the input capacitors, closed
+vcmp_g cmp_g 0 0
+.subckt plate in pad cmp_g
+xmcmp in cmp_g plate pad sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the preamplifier's compare switch
+xcin gate plate sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pf input capacitor
+cbottom plate 0 150f
+rgate gate 0 10meg
+.ends plate
+xpvth vth pad cmp_g plate
+xpsnp snp pad cmp_g plate
+
+.control
+set num_threads=1
+save pad vth pd biasok
+tran 2n 3u 0 5n
+let half = v(pad)[0]/2
+meas tran pd_fall_s when v(pd)=half fall=1
+meas tran biasok_rise_s when v(biasok)=half rise=1
+meas tran pad_v find v(pad) at=2.99u
+meas tran vth_v find v(vth) at=2.99u
+echo "pd_fall_s = $&pd_fall_s"
+echo "biasok_rise_s = $&biasok_rise_s"
+echo "pad_v = $&pad_v"
+echo "vth_v = $&vth_v"
+.endc
+.end
