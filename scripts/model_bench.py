@@ -71,12 +71,12 @@ def block_parameters(folder, header, netlist, corner, temp_c):
     shifted.write_text(with_temperature(header_text, other_c))
 
     # threshold step at two temperatures, and bias start
-    dac_names = ("pd_fall_s", "biasok_rise_s", "pad_v", "vth_v")
+    dac_names = ("pd_fall_s", "biasok_rise_s", "tap_v")
     dac = model_params.read_figures(ngspice(folder, "dac", deck("benches/model/dac.sp", header, netlist)), dac_names)
     dac_other = model_params.read_figures(
         ngspice(folder, "dac_shifted", deck("benches/model/dac.sp", shifted, netlist)), dac_names)
-    step = model_params.dac_step(dac["pad_v"], dac["vth_v"])
-    step_other = model_params.dac_step(dac_other["pad_v"], dac_other["vth_v"])
+    step = model_params.dac_step(dac["tap_v"])
+    step_other = model_params.dac_step(dac_other["tap_v"])
 
     # residual offset and phase timing of the comparator chain
     chain_names = ("offset_mv", "phase_fall_s", "compare_on_s", "lclk_rise_s", "latch_clock_s")

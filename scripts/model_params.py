@@ -34,11 +34,11 @@ def read_figures(text, names):
     return found
 
 
-def dac_step(pad_v, vth_v, code=FULL_CODE):
-    # the tap sits below SENSE_P by code steps
-    step = (pad_v - vth_v) / code
+def dac_step(tap_v, code=FULL_CODE):
+    """tap_v is SENSE_P minus the threshold tap at the code."""
+    step = tap_v / code
     if not step > 0:
-        raise ParameterError(f"threshold tap {vth_v} V is not below SENSE_P {pad_v} V")
+        raise ParameterError(f"threshold tap is not below SENSE_P: {tap_v} V")
     return step
 
 

@@ -10,12 +10,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_dac_step_from_the_code_7_tap():
-    assert model_params.dac_step(1.8, 1.793) == pytest.approx(1.0e-3)
+    assert model_params.dac_step(7.0e-3) == pytest.approx(1.0e-3)
+    assert model_params.dac_step(4.0e-3, 4) == pytest.approx(1.0e-3)
 
 
 def test_dac_step_above_sense_p_fails():
     with pytest.raises(model_params.ParameterError):
-        model_params.dac_step(1.793, 1.8)
+        model_params.dac_step(-7.0e-3)
 
 
 def test_step_slope_sign_and_either_order():

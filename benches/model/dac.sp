@@ -42,11 +42,11 @@ tran 2n 3u 0 5n
 let half = v(pad)[0]/2
 meas tran pd_fall_s when v(pd)=half fall=1
 meas tran biasok_rise_s when v(biasok)=half rise=1
-meas tran pad_v find v(pad) at=2.99u
-meas tran vth_v find v(vth) at=2.99u
+* the difference is taken before printing, which keeps its digits
+let tap_drop = v(pad) - v(vth)
+meas tran tap_v find tap_drop at=2.99u
 echo "pd_fall_s = $&pd_fall_s"
 echo "biasok_rise_s = $&biasok_rise_s"
-echo "pad_v = $&pad_v"
-echo "vth_v = $&vth_v"
+echo "tap_v = $&tap_v"
 .endc
 .end
