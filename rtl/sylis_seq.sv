@@ -22,9 +22,12 @@ module sylis_seq #(
     logic       done;
     logic       run;
     logic       decided;
+    logic       flag_q;
+    logic       ready_q;
 
-    // PD high or BIASOK low clears every flop, even with the clock stopped
-    assign reset_n = biasok & ~pd;
+    // PD high or BIASOK low clears every flop, even with the clock stopped. always_comb runs once at
+    // time zero after the flops' processes have started, so a reset held from time zero still clears them
+    always_comb reset_n = biasok & ~pd;
 
     // release synchroniser
     always_ff @(posedge clk or negedge reset_n)
@@ -45,8 +48,9 @@ module sylis_seq #(
         if (!reset_n)  run <= 1'b0;
         else if (done) run <= 1'b1;
 
-    assign phase = clk | ~run;
-    assign lclk  = clk & run;
+    // every output is also gated by the reset, so it is known in reset even where the flops are not
+    assign phase = clk | ~run | ~reset_n;
+    assign lclk  = clk & run & reset_n;
 
     // first decision
     always_ff @(posedge clk or negedge reset_n)
@@ -56,11 +60,14 @@ module sylis_seq #(
     // result registers
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
-            ready <= 1'b0;
-            flag  <= 1'b0;
+            ready_q <= 1'b0;
+            flag_q  <= 1'b0;
         end else if (decided) begin
-            ready <= 1'b1;
-            flag  <= dec;
+            ready_q <= 1'b1;
+            flag_q  <= dec;
         end
+
+    assign ready = ready_q & reset_n;
+    assign flag  = flag_q & reset_n;
 
 endmodule

@@ -18,7 +18,7 @@ RESET_BENCH = {
     "plusargs": [],
 }
 MODEL_BENCH = {
-    "label": "model",
+    "label": "logic",
     "top": "sylis_logic_tb",
     "sources": ["benches/logic/sylis_logic_tb.sv", "benches/logic/sylis_seq_checker.sv", MODEL, SEQUENCER],
     "plusargs": [f"+sylis_params={PARAMETERS}"],

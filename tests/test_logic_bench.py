@@ -56,7 +56,7 @@ def test_counts_add_over_both_benches(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic_bench, "simulate", canned({
         "reset": "RESULT checks=90 failures=1 unknown_outputs=5",
-        "model": "RESULT checks=40 failures=6 unknown_outputs=0",
+        "logic": "RESULT checks=40 failures=6 unknown_outputs=0",
     }))
     assert logic_bench.main() == 0
     lines = capsys.readouterr().out.splitlines()
@@ -68,7 +68,7 @@ def test_failed_bench_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic_bench, "simulate", canned({
         "reset": "RESULT checks=90 failures=0 unknown_outputs=0",
-        "model": "FATAL: sylis_model: cannot open params.txt",
+        "logic": "FATAL: sylis_model: cannot open params.txt",
     }))
     assert logic_bench.main() == 1
     assert " = " not in capsys.readouterr().out

@@ -187,12 +187,8 @@ module sylis_seq_reset_tb;
 
     task automatic stopped_clock(int unit, logic stop_high);
         to_ready(unit);
-        if (stop_high) begin
-            rise(unit);
-            hold(unit, 200);
-        end else begin
-            hold(unit, 200);
-        end
+        if (stop_high) rise(unit);
+        hold(unit, 200);
         set_pd(unit, 1'b1);
         hold(unit, 200);
         set_pd(unit, 1'b0);
