@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+comma := ,
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all channel check test signoff sizing tables clean
@@ -139,12 +140,18 @@ ramp-table:
 	      exit !good }' $$log || bad=1; \
 	done; exit $$bad
 
-# model sweeps on the parameters of the model bench at tt, outside CI
+# model sweeps on the parameters that the model bench extracts at each corner, outside CI
 SWEEP := build/sweep
+SWEEP_CORNERS := tt ss_cold ff_hot
 
 .PHONY: sweep
 sweep: layout
 	@mkdir -p $(SWEEP)
-	signoff sim signoff/sylis.toml model --corner tt --samples 0 --out $(SWEEP)/bench > $(SWEEP)/bench.txt 2>&1 || { cat $(SWEEP)/bench.txt; exit 1; }
-	@head -n 2 $(SWEEP)/bench.txt
-	$(PYTHON) scripts/model_sweep.py $(SWEEP)/bench/spec/model/tt/model_params.txt $(SWEEP) | tee $(SWEEP)/summary.txt
+	signoff sim signoff/sylis.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --samples 0 -j 3 \
+	  --out $(SWEEP)/bench > $(SWEEP)/bench.txt 2>&1 || { cat $(SWEEP)/bench.txt; exit 1; }
+	@head -n 3 $(SWEEP)/bench.txt
+	@for corner in $(SWEEP_CORNERS); do \
+	  echo "model sweep at $$corner"; mkdir -p $(SWEEP)/$$corner; \
+	  $(PYTHON) scripts/model_sweep.py $(SWEEP)/bench/spec/model/$$corner/model_params.txt $(SWEEP)/$$corner \
+	    | tee $(SWEEP)/$$corner/summary.txt || exit 1; \
+	done
