@@ -140,7 +140,10 @@ ramp-table:
 	      exit !good }' $$log || bad=1; \
 	done; exit $$bad
 
-# model sweeps on the parameters that the model bench extracts at each corner, outside CI
+# model sweeps on the parameters that the model bench extracts at each corner, and the transistor
+# code bench at the same corners with its windows scaled by T/300 K, outside CI. The code bench's own
+# row, at 27 C only, fails away from tt, so the runs' exit codes are not read and the curves check
+# that every code found its trip point
 SWEEP := build/sweep
 SWEEP_CORNERS := tt ss_cold ff_hot
 
@@ -150,8 +153,31 @@ sweep: layout
 	signoff sim signoff/sylis.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --samples 0 -j 3 \
 	  --out $(SWEEP)/bench > $(SWEEP)/bench.txt 2>&1 || { cat $(SWEEP)/bench.txt; exit 1; }
 	@head -n 3 $(SWEEP)/bench.txt
-	@for corner in $(SWEEP_CORNERS); do \
+	@for run in tt:1 ss_cold:0.7772 ff_hot:1.3272; do \
+	  corner=$${run%:*}; \
+	  signoff sim signoff/sylis.toml codes --corner $$corner --samples 0 --at window=$${run#*:} \
+	    --out $(SWEEP)/codes/$$corner > $(SWEEP)/codes.$$corner.txt 2>&1; \
+	  grep "^code [0-7] trip" $(SWEEP)/codes/$$corner/spec/codes/$${corner}_window_*/run.log | tr '\n' ' '; echo; \
+	done
+	@set -o pipefail; for corner in $(SWEEP_CORNERS); do \
 	  echo "model sweep at $$corner"; mkdir -p $(SWEEP)/$$corner; \
 	  $(PYTHON) scripts/model_sweep.py $(SWEEP)/bench/spec/model/$$corner/model_params.txt $(SWEEP)/$$corner \
 	    | tee $(SWEEP)/$$corner/summary.txt || exit 1; \
 	done
+
+# active and power-down current at every corner, outside CI
+SUPPLY := build/supply
+
+.PHONY: supply
+supply: rtl layout
+	@mkdir -p $(SUPPLY)
+	@for bench in active powerdown; do \
+	  signoff sim signoff/sylis.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(SUPPLY)/$$bench \
+	    > $(SUPPLY)/$$bench.txt 2>&1 || { cat $(SUPPLY)/$$bench.txt; exit 1; }; \
+	  grep "^$$bench " $(SUPPLY)/$$bench.txt; \
+	done
+
+# datasheet curves from the last signoff run of sylis.toml, make sweep and make supply
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/sylis/spec $(SWEEP) $(SUPPLY) doc

@@ -7,6 +7,10 @@ sylis trip points of codes 0 to 7
 .include $ROOT/benches/lib/pins.inc
 xdut vdd_m 0 sense_p sense_n pd code0 code1 code2 phase lclk dec biasok sylis_core
 
+* the search windows scale by window away from 27 C (make sweep)
+.param window=1
+.csparam window={window}
+
 .control
 set num_threads=1
 save v(dec) v(pad) v(core) v(supply)
@@ -34,8 +38,8 @@ while code < 8
   alter vcode2 dc = $&level2
 
   * successive approximation within 1 mV of the nominal trip point
-  let lo = code*1m - 1m
-  let hi = code*1m + 1.05m
+  let lo = code*1m*window - 1m
+  let hi = code*1m*window + 1.05m
   let current = (lo + hi)/2
   let drop_hi = 0
   let flagged = 0

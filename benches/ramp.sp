@@ -14,6 +14,10 @@ sylis supply ramp with PD low, READY held until the bias has headroom
 .include $ROOT/benches/lib/strap.inc
 xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis_gl
 
+* gear integration, because with trapezoidal steps of 0.5 ns the kit flops can lose their state on
+* a clock edge, which no smaller step or gear run shows
+.option method=gear
+
 * supply ramp from 0 V, to 1.2 V in 1 us and then at 0.15 V/us to the final supply or to
 * hold_vdd, then held; with hold=1 the bench freezes it where BIASOK first rises, the limit of
 * an arbitrarily slow ramp

@@ -22,8 +22,6 @@ module sylis_seq #(
     logic       done;
     logic       run;
     logic       decided;
-    logic       flag_q;
-    logic       ready_q;
 
     // PD high or BIASOK low clears every flop, even with the clock stopped. always_comb runs once at
     // time zero after the flops' processes have started, so a reset held from time zero still clears them
@@ -48,9 +46,8 @@ module sylis_seq #(
         if (!reset_n)  run <= 1'b0;
         else if (done) run <= 1'b1;
 
-    // every output is also gated by the reset, so it is known in reset even where the flops are not
-    assign phase = clk | ~run | ~reset_n;
-    assign lclk  = clk & run & reset_n;
+    assign phase = clk | ~run;
+    assign lclk  = clk & run;
 
     // first decision
     always_ff @(posedge clk or negedge reset_n)
@@ -60,14 +57,11 @@ module sylis_seq #(
     // result registers
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
-            ready_q <= 1'b0;
-            flag_q  <= 1'b0;
+            ready <= 1'b0;
+            flag  <= 1'b0;
         end else if (decided) begin
-            ready_q <= 1'b1;
-            flag_q  <= dec;
+            ready <= 1'b1;
+            flag  <= dec;
         end
-
-    assign ready = ready_q & reset_n;
-    assign flag  = flag_q & reset_n;
 
 endmodule

@@ -52,3 +52,33 @@ def test_garbled_time_is_not_read(tmp_path):
     (tmp_path / "trip" / "tt" / "run.log").write_text("Total analysis time (seconds) = lots\n")
     with pytest.raises(bench_cpu.RunError):
         bench_cpu.collect(tmp_path)
+
+
+def test_command_bench_sums_its_ngspice_logs(tmp_path):
+    run = tmp_path / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("python3 scripts/model_bench.py\n")
+    (run / "command.log").write_text("trip_error_mv = 0.01\n")
+    (run / "chain.log").write_text("Total analysis time (seconds) = 40\n")
+    (run / "trip.log").write_text("Total analysis time (seconds) = 2\nTotal analysis time (seconds) = 25\n")
+    (run / "iverilog.log").write_text("")
+    assert bench_cpu.collect(tmp_path) == [("model", 1, pytest.approx(65.0), pytest.approx(65.0))]
+
+
+def test_command_bench_without_ngspice_has_no_time(tmp_path):
+    run = tmp_path / "flow" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("flow/run.sh\n")
+    (run / "command.log").write_text("violations = 0\n")
+    table = bench_cpu.collect(tmp_path)
+    assert table == [("flow", 1, None, None)]
+    assert "no ngspice run" in bench_cpu.render(table)
+
+
+def test_command_bench_with_garbled_time_fails(tmp_path):
+    run = tmp_path / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("python3 scripts/model_bench.py\n")
+    (run / "chain.log").write_text("Total analysis time (seconds) = lots\n")
+    with pytest.raises(bench_cpu.RunError):
+        bench_cpu.collect(tmp_path)

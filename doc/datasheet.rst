@@ -1,0 +1,270 @@
+SYLIS supply-current monitor
+============================
+
+SYLIS is a built-in supply-current monitor macro for SKY130. It senses the current in a 1.8 V supply strap through the strap's own resistance, a 1 ohm run of met5 between the supply pad and the core rail, and raises FLAG when the drop across the strap exceeds a threshold set by three static code pins. The threshold is 1 mV a code step at 27 C and is proportional to absolute temperature, so it follows the strap's own temperature coefficient and the trip current stays nearly constant. The comparator is auto-zeroed in every cycle of a 20 MHz clock, and FLAG follows a step of the strap current within two cycles. A power-down pin stops every bias current, and the macro returns to a defined state with READY low each time it wakes.
+
+The macro is built from a weak-inversion beta-multiplier reference, a resistor-string threshold DAC, an NMOS-input preamplifier with input offset storage, a second stage with output offset storage, a StrongARM latch, a phase generator, and a SystemVerilog sequencer synthesised to sky130_fd_sc_hd cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V. Tied at the pad end of the strap, so the macro's own current does not flow in the strap.
+   * - VSS
+     - supply
+     - Ground.
+   * - SENSE_P
+     - analog input
+     - Kelvin line to the pad end of the strap. It carries the DAC current, about 1 uA at 27 C.
+   * - SENSE_N
+     - analog input
+     - Kelvin line to the core end of the strap. It carries no DC current.
+   * - CLK
+     - digital input
+     - 20 MHz compare clock, 50% duty cycle.
+   * - PD
+     - digital input
+     - Power-down, active high. Asynchronous.
+   * - CODE0, CODE1, CODE2
+     - digital input
+     - Static threshold code, CODE2 the most significant bit. Code 0 is a zero threshold.
+   * - FLAG
+     - digital output
+     - High while the last decision found the strap drop above the threshold. Updated on the falling edge of CLK. Low while READY is low.
+   * - READY
+     - digital output
+     - Rises with the first valid FLAG after a wake. Low in power-down and while the bias is not running.
+
+Operation
+---------
+
+Threshold
+~~~~~~~~~
+
+The reference makes a PTAT current of about 1 uA at 27 C, set by n*VT*ln 8 across a res_high_po resistor. The DAC passes a mirrored copy of that current through a string of seven res_high_po units of the same kind and width, and CODE selects the tap. The threshold is therefore a resistor ratio times n*VT*ln 8, close to code x 1 mV x T/300 K, and is free of the absolute sheet resistance. A replica string and tap tree put SENSE_N behind the same series resistance as the DAC tap, so ripple common to both strap ends stays common at the comparator.
+
+Comparison cycle
+~~~~~~~~~~~~~~~~
+
+Every cycle of CLK is one auto-zero phase and one compare phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Time from CLK rising
+     - Event
+   * - 0
+     - The latch decides on the inputs held from the compare phase. The preamplifier's sense switches connect both input capacitors to SENSE_P, and its feedback switches close.
+   * - 25 ns (CLK falls)
+     - The feedback switches open and the input offset is held on the input capacitors. The sequencer registers the decision into FLAG.
+   * - 31.9 to 35.6 ns
+     - The second stage's reset switches open, 6.9 to 10.6 ns after the feedback switches, and store the preamplifier's residue.
+   * - 33.6 to 38.7 ns
+     - The compare switches connect the input capacitors to the DAC tap and to SENSE_N. The preamplifier amplifies the strap drop less the threshold.
+   * - 50 ns
+     - Next decision.
+
+The compare switches close 10.3 ns after CLK falls at tt, 13.7 ns at ss_cold and 8.6 ns at ff_hot, as measured on the chain by the model bench. A strap step that arrives more than 8 ns (ss_cold), 10 ns (tt) or 12 ns (ff_hot) before a decision is seen by it. A later step is decided one cycle later, so the worst latency from a step to FLAG is just under two cycles.
+
+FLAG and READY
+~~~~~~~~~~~~~~
+
+FLAG and READY change only on the falling edge of CLK, 25 ns after the decision that they report. They are therefore stable at every rising edge of CLK. FLAG is low whenever READY is low. The macro drives both through kit cells, and both are also forced low by the macro while the bias is not running.
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+While PD is high, every analog block is switched off, the start-up circuit is disabled, and the sequencer is held in reset with FLAG and READY low. The clock may run or stop in either phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Event
+   * - PD falls
+     - The reference starts. BIASOK, an internal signal, rises once the reference current passes half its value, the preamplifier has headroom and VDD is above about 1.5 V. This takes 0.26 to 0.33 us.
+   * - Reset released
+     - After two rising edges of CLK with PD low and BIASOK high.
+   * - Wake count
+     - 64 rising edges of CLK, in which the auto-zero phase is held and the latch is kept in reset, so that no decision is made on a settling bias.
+   * - First decision
+     - At the rising edge that ends the first full compare phase.
+   * - READY
+     - Rises, together with the first FLAG, on the following falling edge, 3.60 to 3.70 us after PD falls.
+
+A PD pulse shorter than a clock period, a supply ramp with PD low, and a later loss of the bias all reset the sequencer in the same way. On a supply ramp with PD held low, BIASOK rises between 1.44 and 1.54 V at every corner, so READY never rises on a supply too low for the comparator chain.
+
+Characteristics
+---------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from ``make signoff`` at commit FIGURES_COMMIT on 2026-12-24. The preamplifier is simulated from its extracted layout (capacitance only) and every other block from its netlist with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Trip point at code 4, over 4 mV x T/300 K (10 samples)
+     - 0.7 to 1.4
+     - 0.910 to 1.073
+     - 0.897 to 1.113
+     - 0.930 to 1.049
+     - extracted
+   * - Residual offset at code 0, mean -/+ 3 sigma (30 samples)
+     - -0.5 to 0.5 mV
+     - -0.167 to 0.207 mV
+     -
+     -
+     - extracted
+   * - Latency, step 1 mV beyond the trip point to FLAG, worst clock phase
+     - 100 ns
+     - 83.1 ns
+     - 81.1 ns
+     - 85.0 ns
+     - extracted
+   * - Wake, PD falling to READY with a correct first decision
+     - 5 us
+     - 3.65 us
+     - 3.70 us
+     - 3.60 us
+     - extracted
+   * - Active supply current
+     - 170 uA
+     - 108.2 uA
+     -
+     -
+     - extracted
+   * - Power-down current, clock stopped, sequencer as kit cells
+     - 5 uA
+     -
+     -
+     - 0.098 uA
+     - extracted
+   * - Model trip point less transistor trip point, code 4
+     - -0.3 to 0.3 mV
+     - -0.0001 mV
+     - 0.0272 mV
+     - 0.0048 mV
+     - model and extracted
+   * - Wrong flags, strap current to twice the code 4 threshold and back (10 samples)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Worst trip point error, codes 0 to 7 at 27 C
+     - 0.5 mV
+     - 0.021 mV
+     -
+     -
+     - extracted
+   * - Phase margin, preamplifier in its auto-zero phase
+     - 60 deg min.
+     - 109.3 deg
+     - 110.8 deg
+     - 108.4 deg
+     - extracted
+   * - Reference start-up to within 2%
+     - 2 us
+     - 0.63 us
+     - 0.75 us
+     - 0.56 us
+     - schematic (bias block)
+   * - Residual offset of the drawn preamplifier alone, mean -/+ 3 sigma (30 samples)
+     - -0.5 to 0.5 mV
+     - -0.332 to 0.299 mV
+     -
+     -
+     - extracted
+   * - False trips, code 1, zero strap current, 50 mV of 10 MHz common ripple (stretch)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Input noise, rms (stretch)
+     - 150 uV
+     - 112.8 uV
+     - 96.1 uV
+     - 135.9 uV
+     - estimate from .noise and sampled kT/C, extracted
+   * - Sequencer self-checking bench, failed checks
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - Sequencer worst setup and hold slack, slow and fast Liberty, 5% derate
+     - 0 ns min.
+     - 1.488 and 0.168 ns
+     -
+     -
+     - routed by the stock OpenROAD flow
+   * - Sequencer routing and DRC violations
+     - 0
+     - 0
+     -
+     -
+     - routed by the stock OpenROAD flow
+
+The input noise of a clocked circuit cannot be simulated in ngspice's transient analysis. The figure is an estimate made from a .noise analysis of the preamplifier in each phase and the sampled kT/C of the input capacitors.
+
+The macro's own supply rows, a supply ramp with PD low to the final supply and one held where BIASOK first rises, give no READY while BIASOK is low and correct first flags at every corner.
+
+Curves
+------
+
+.. figure:: datasheet_threshold.png
+
+   Threshold against die temperature for codes 1 to 7, from the model with the parameters of each corner (lines), and the transistor trip points of the code bench at that corner's temperature (dots). Records of ``make sweep``.
+
+.. figure:: datasheet_trip.png
+
+   Trip point at code 4 over mismatch, ten samples at each corner, with the limits.
+
+.. figure:: datasheet_latency.png
+
+   Latency from a strap step 1 mV beyond the part's own trip point to FLAG, against the time of the step after the previous decision. The decisions are 50 ns apart.
+
+.. figure:: datasheet_flag_probability.png
+
+   Flag probability at code 4 against the strap drop beyond the noise-free trip point, from the model with the estimated input noise, 400 decisions a point. Records of ``make sweep``.
+
+.. figure:: datasheet_current.png
+
+   Active supply current and power-down current at each corner, with their limits (dashed). Records of ``make supply``. The rows bind the active current at tt and the power-down current at ff_hot.
+
+Behavioural model
+-----------------
+
+model/sylis_model.sv is a real-number model of the channel for Icarus. Its threshold is the code times the DAC step at the die temperature plus the residual offset. At each latch clock it compares the mean strap drop over the compare window, plus a normal noise sample with a fixed seed, with that threshold, and the synthesisable sequencer (rtl/sylis_seq.sv) inside it gives FLAG and READY their timing. The parameters are read from a file that the model bench writes from block runs at the same corner: the DAC step and its temperature slope from sylis_bias with sylis_dac, the residual offset and the compare window from a code 0 search on the chain with sylis_phase, and the input noise from the noise estimate. The code and temperature sweeps and the flag probability are recorded in the model sweeps document.
+
+Layout
+------
+
+.. figure:: sylis_preamp_layout.png
+
+   The drawn preamplifier, 63 um by 65 um (4150 um2), with its input pair, loads, switches and 1.5 pF input capacitors mirrored about the vertical axis. It passes DRC in KLayout and Magic and LVS in Netgen.
+
+Only the preamplifier is drawn. The other blocks are simulated from their netlists, and the sequencer has been placed and routed on its own by the stock OpenROAD flow. The macro has no layout yet.
