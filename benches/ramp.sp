@@ -15,7 +15,7 @@ sylis supply ramp with PD low, READY held until the bias has headroom
 xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis_gl
 
 * gear integration, because with trapezoidal steps of 0.5 ns the kit flops can lose their state on
-* a clock edge, which no smaller step or gear run shows
+* a clock edge, which neither 0.25 ns steps nor gear showed
 .option method=gear
 
 * supply ramp from 0 V, to 1.2 V in 1 us and then at 0.15 V/us to the final supply or to

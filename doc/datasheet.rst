@@ -107,7 +107,7 @@ A PD pulse shorter than a clock period, a supply ramp with PD low, and a later l
 Characteristics
 ---------------
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from ``make signoff`` at commit FIGURES_COMMIT on 2026-12-24. The preamplifier is simulated from its extracted layout (capacitance only) and every other block from its netlist with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
+The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from ``make signoff`` at commit f2ae423 on 2026-12-24. The preamplifier is simulated from its extracted layout (capacitance only) and every other block from its netlist with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - 5 uA
      -
      -
-     - 0.098 uA
+     - 0.097 uA
      - extracted
    * - Model trip point less transistor trip point, code 4
      - -0.3 to 0.3 mV
@@ -217,7 +217,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - RTL in Icarus
    * - Sequencer worst setup and hold slack, slow and fast Liberty, 5% derate
      - 0 ns min.
-     - 1.488 and 0.168 ns
+     - 1.414 and 0.169 ns
      -
      -
      - routed by the stock OpenROAD flow
@@ -234,6 +234,8 @@ The macro's own supply rows, a supply ramp with PD low to the final supply and o
 
 Curves
 ------
+
+The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the values and run logs of the sign-off run above, and from the records of ``make sweep`` and ``make supply`` at the same commit. The code bench and the supply benches at corners other than their rows' own are records, not rows.
 
 .. figure:: datasheet_threshold.png
 
@@ -253,7 +255,7 @@ Curves
 
 .. figure:: datasheet_current.png
 
-   Active supply current and power-down current at each corner, with their limits (dashed). Records of ``make supply``. The rows bind the active current at tt and the power-down current at ff_hot.
+   Active supply current and power-down current at each corner, with their limits (dashed). Records of ``make supply``: 108.2, 80.6 and 154.0 uA active, and 0.0009, 0.0007 and 0.097 uA in power-down, at tt, ss_cold and ff_hot. The rows bind the active current at tt and the power-down current at ff_hot.
 
 Behavioural model
 -----------------

@@ -318,11 +318,29 @@ Ramp bench time step
 Release threshold bench
    A slow supply ramp in the startup bench, to read the release threshold, cost 50 CPU s against 0.6 s. It was moved to a bench of its own (release), with 20 ns steps.
 
-Open points
------------
+Model, sequencer bench and flow
+-------------------------------
 
 Sequencer reset at time zero
-   With PD high from time zero and no edge on it, the asynchronous reset of ``always_ff @(... or negedge reset_n)`` never fires in plain Icarus, so the flops stay unknown until the first clock edge. A throwaway Icarus testbench showed this, and also that a 10 ns PD pulse, PD toggled with the clock stopped high and a BIASOK collapse all reset the sequencer. Under d_cosim the outputs are correct from time zero. The reset test, which must fail on any unknown output, is not built yet, and this case must be part of it.
+   With PD high from time zero and no edge on it, the asynchronous reset of ``always_ff @(... or negedge reset_n)`` never fired in plain Icarus, because the continuous assignment of reset_n settled before the flops' processes were waiting for its edge. The flops stayed unknown until the first clock edge, and the reset test counted 902 unknown outputs (``python3 scripts/logic_bench.py`` on the earlier sequencer). Under d_cosim the outputs had been correct from time zero. reset_n is now made by ``always_comb``, which runs once at time zero after every process has started, and the reset test finds no unknown output. The synthesised netlist is unchanged.
+
+Output gating broke the ramp at ff_hot
+   A first mend also gated PHASE, LCLK, FLAG and READY with reset_n. The logic benches passed, but on the ramp bench at ff_hot READY never rose. Both synchroniser flops lost their state together on one clock edge at 6.33 us, 0.1 us after the supply reached 1.98 V, with reset_n and D high, so the count started again three times. The same netlist with 0.25 ns steps, or in gear integration at 0.5 ns, raised READY after 67 cycles (throwaway copies of the run's deck, ff_hot, hold=0). The fault is in the trapezoidal integration of the kit flops at 0.5 ns steps, which the earlier netlist had escaped by chance. The reset test passes without the output gating, so the gating was left out, and the ramp bench now runs in gear integration, which also took 194 against 279 CPU s for that run.
+
+Temperature slope of the DAC step
+   The model bench first printed the DAC tap and the pad voltage separately. ngspice prints six significant digits, so each voltage near 1.8 V was known to 10 uV, against a change of about 0.2 mV of the code 7 tap drop over the 10 K of the slope. The bench now takes the difference in ngspice before printing it.
+
+Parameters the model takes
+   The model decides on the mean strap drop over the compare window against the threshold, so it needs no gain of the chain. The latch offset over the chain's gain is already part of the residual offset that the code 0 search measures on the transistors.
+
+Code bench away from 27 C
+   The code bench searches each code within 1 mV of code x 1 mV, so at ff_hot codes 5 to 7 fell outside it (``make sweep``). Its windows now scale by the deck parameter window, 1 in the code row's own run, which ``make sweep`` sets to T/300 K at the other corners.
+
+Stock flow's DRC deck
+   The platform's KLayout DRC deck asks for four threads. flow/run.sh runs a copy of it with one thread, since CI shares the machine with the simulations, and fails if the copy has no thread line to set.
+
+Open points
+-----------
 
 Phase generator margins and the settled fraction
    Loaded by the extracted preamplifier, stage 2 and the latch, the phase generator gives a least break-before-make gap of 0.47 ns at ff_hot and AZ2 6.90 ns after AZ1 there. At ss_cold the compare switches close at 38.7 ns, which leaves 11.3 ns of compare against the 15 ns of the timing plan (phase bench, three corners). Both the phase delays and the stage time constants are made of res_high_po and MIM, so with res and cap high AZ2 opens later just as the stages need longer to settle. With the switch lines from the phase generator, the settled fraction is 0.754 at ss_cold (settling bench) and 0.784 at ff, 125 C, 1.98 V with res and cap high (``make crossings``), against the 0.85 of the design review's case 1. Every row holds at those corners. One attempt was made on a copy of the phase generator: shortening xr_late from l 118 to l 70 (74 kohm) raised s to 0.850 at ss_cold and 0.872 at the crossing, but AZ2 then opened only 5.6 ns after AZ1 at tt, and the offset_code0 spread at tt widened from -0.275 to 0.287 mV to -0.314 to 0.330 mV (``signoff sim signoff/sylis.toml offset --corner tt --samples 30``, 1 pF schematic). The change was not kept. AZ1 and AZ1_B differ by one inverter delay, and the phase generator has been run with no mismatch samples.
@@ -375,7 +393,7 @@ CI time
 
    The trip ratio moves by 0.3% and 0.4%, against a row from 0.7 to 1.4 met at 0.896 to 1.113, and 1 ns gives the same trip ratio as 0.5 ns to four digits. Tried and not kept: a 0.5 ns step in the offset bench (already at trtol 7) moved two of four samples at tt by +10 and -14 uV, against a sigma of 49 uV, for less than half the CPU time (22 against 50 s), so the offset bench keeps its 0.1 ns. The gate-level ramp bench keeps its 0.5 ns, because its counter flops race at 1 ns. The search steps, the search windows and the ramp of the function row are unchanged.
 
-   With a 0.5 ns step in the macro benches, the clean-clone ``.ci/run`` of commit 644df82 on the idle machine took 1938 s (32.3 minutes): 1556 s for the spec check (11046 CPU s, of which trip 4537, ramp 2804 and offset 1628), 174 s for the planted DAC fault and about 3 minutes for the preamplifier's configuration, one after the other. Two further changes followed. The macro benches take steps of up to 1 ns (76 against 95 CPU s a trip run at tt in the runs above), and ``make signoff`` runs the two configurations side by side, so that the planted faults and the preamplifier's configuration overlap the last long runs of the spec check.
+   With a 0.5 ns step in the macro benches, the clean-clone ``.ci/run`` of commit 644df82 on the idle machine took 1938 s (32.3 minutes): 1556 s for the spec check (11046 CPU s, of which trip 4537, ramp 2804 and offset 1628), 174 s for the planted DAC fault and about 3 minutes for the preamplifier's configuration, one after the other. Two further changes followed. The macro benches take steps of up to 1 ns (76 against 95 CPU s a trip run at tt in the runs above), and ``make signoff`` runs the two configurations side by side, so that the planted faults and the preamplifier's configuration overlap the last long runs of the spec check. With both, and with the model, logic and flow benches added, ``make signoff`` at commit f2ae423 on the idle machine took 795 s, of which the spec check took 689 s (4730 CPU s, of which trip 2040 and ramp 1474) and the three planted faults 104 s (doc/bench_cpu.rst).
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.

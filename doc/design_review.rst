@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, and the work on the drawn preamplifier added cases 14 to 16. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - A decision made on the last edge of the wake hold could reach FLAG with READY high.
      - serious
      - LCLK holds the latch in reset through the wake count. The first decision is made at the edge that ends the first full compare phase.
-     - wake bench at zero drop and at twice the threshold, and the co-simulation review run, which prints the READY edge. The Icarus check of the exact cycle belongs to the logic bench, which is not built yet. The wake row runs no mismatch samples, so the two signs of latch offset are not yet covered.
+     - wake bench at zero drop and at twice the threshold, and the co-simulation review run, which prints the READY edge. The logic bench checks the wake count, READY and the first decision cycle by cycle in Icarus around the channel model. The wake row runs no mismatch samples, so the two signs of latch offset are not yet covered.
    * - 6
      - A supply ramp with PD low, a PD pulse shorter than a clock period, or PD toggled with the clock stopped left the sequencer unreset.
      - serious
      - PD, or BIASOK low, resets every sequencer flop asynchronously, and the release passes a two-flop synchroniser.
-     - ramp bench (whole macro, sequencer as kit cells, VDD ramp with PD low) at every corner. The Icarus reset bench is not built yet and stands on the pending list.
+     - ramp bench (whole macro, sequencer as kit cells, VDD ramp with PD low) at every corner. The logic bench applies PD and BIASOK at points across a cycle, pulses shorter than a cycle and a stopped clock, and the reset test starts the sequencer in reset at time zero.
    * - 7
      - The start-up injected into the power-down clamp through the whole sleep.
      - serious
@@ -92,3 +92,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - stretch row
      - The bench counted the plates' wideband noise that the gates follow through C_IN but never hold. It now integrates the voltage across the capacitors. C_IN was raised to 1.5 pF before the preamplifier was drawn.
      - noise bench at every corner, with the attempt's figures in the design notes.
+   * - 17
+     - With PD high from time zero and no edge on it, the sequencer's flops stayed unknown in Icarus until the first clock edge, because the reset's continuous assignment settled before the flops waited for its edge.
+     - serious for the benches
+     - reset_n is made by ``always_comb``, which runs after every process has started. The synthesised netlist is unchanged.
+     - the reset test (logic_reset), which counts every output still unknown after reset, and the design notes.

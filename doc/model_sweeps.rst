@@ -1,7 +1,7 @@
 Model sweeps
 ============
 
-The long sweeps run on the real-number model (model/sylis_model.sv) in Icarus, with the parameters that the model bench extracts from the block runs at each corner. ``make sweep`` runs ``signoff sim signoff/sylis.toml model --corner tt,ss_cold,ff_hot --samples 0`` and then ``scripts/model_sweep.py`` on each corner's parameter file. It writes build/sweep/CORNER/thresholds.csv and build/sweep/CORNER/flag_probability.csv, which are not committed. The figures below come from ``make sweep`` at commit 2613c0e on 2026-12-24.
+The long sweeps run on the real-number model (model/sylis_model.sv) in Icarus, with the parameters that the model bench extracts from the block runs at each corner. ``make sweep`` runs ``signoff sim signoff/sylis.toml model --corner tt,ss_cold,ff_hot --samples 0`` and then ``scripts/model_sweep.py`` on each corner's parameter file. It writes build/sweep/CORNER/thresholds.csv and build/sweep/CORNER/flag_probability.csv, which are not committed. It also runs the transistor code bench at each corner, with its search windows scaled by T/300 K. The figures below come from ``make sweep`` at commit f2ae423 on 2026-12-24.
 
 Parameters
 ----------
@@ -84,6 +84,11 @@ Every code from 0 to 7 was searched, noise-free, at every 5 C from -40 C to 125 
      - 1.047
 
 The code 4 value at 27 C is interpolated between the 25 C and 30 C points. Every ratio lies inside the 0.7 to 1.4 of the trip point row, which the transistors must meet with mismatch at each corner's own temperature.
+
+Model against the code bench
+----------------------------
+
+At each corner's own temperature the model's threshold for every code from 0 to 7 lies within 10.2 uV of the transistor trip point of the code bench on sylis_core with the extracted preamplifier (tt within 4.5 uV, ss_cold within 5.3 uV, ff_hot within 10.2 uV, at code 2). The code bench searches in nine steps over a window of 2.05 mV, so its own resolution is 4 uV. The model_trip row holds the model to the transistors at code 4 only, within 0.3 mV.
 
 Flag probability near the threshold
 -----------------------------------

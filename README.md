@@ -31,7 +31,8 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 | sylis_core | spice/sylis_core.spice | the six blocks above |
 | sylis | spice/sylis.spice | sylis_core and the sequencer in d_cosim, with kit buffers on every sequencer pin |
 | sylis_gl | spice/sylis_gl.spice | sylis_core and the sequencer synthesised to sky130_fd_sc_hd cells |
-| sylis_seq | rtl/sylis_seq.sv | reset synchroniser, wake count of 64, phase gating, FLAG and READY registers |
+| sylis_seq | rtl/sylis_seq.sv, flow/ | reset synchroniser, wake count of 64, phase gating, FLAG and READY registers; placed and routed by the stock OpenROAD flow on sky130hd |
+| sylis_model | model/sylis_model.sv | real-number model of the channel around sylis_seq, with parameters from block runs at each corner |
 
 ## Ports
 
@@ -49,34 +50,38 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 
 ## Results
 
-The figures are from the `.ci/run` that was made in a clean clone on 2026-12-24: `signoff run signoff/sylis.toml` ended SIGNOFF OPEN (13 of 19 rows met, the six open ones on the pending list, the planted DAC fault caught) and `signoff run signoff/sylis_preamp.toml` ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the residual offset row and the planted layout fault). In the models configuration the preamplifier is simulated from its extracted layout (capacitance only) and the other blocks from their netlists, with estimated junction areas and wire loads. Rows whose bench holds the preamplifier are marked extracted. The worst value over the corners and samples that the row names is given.
+The figures are from `make signoff` at commit f2ae423 on 2026-12-24. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught) and `signoff run signoff/sylis_preamp.toml` ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the residual offset row and the planted layout fault). In the models configuration the preamplifier is simulated from its extracted layout (capacitance only) and the other blocks from their netlists, with estimated junction areas and wire loads. Rows whose bench holds the preamplifier are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.896 to 1.113 | tt, ss_cold, ff_hot, 10 samples each | extracted preamplifier |
+| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.897 to 1.113 | tt, ss_cold, ff_hot, 10 samples each | extracted preamplifier |
 | offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.17 to 0.21 mV | tt, 30 samples | extracted preamplifier |
-| latency | at most 100 ns | 85.2 ns | tt, ss_cold, ff_hot | extracted preamplifier |
+| latency | at most 100 ns | 85.0 ns | tt, ss_cold, ff_hot | extracted preamplifier |
 | wake | at most 5 us | 3.70 us | tt, ss_cold, ff_hot | extracted preamplifier |
-| active_current | at most 170 uA | 107.9 uA | tt | extracted preamplifier |
+| active_current | at most 170 uA | 108.2 uA | tt | extracted preamplifier |
 | powerdown_current | at most 5 uA | 0.097 uA | ff_hot | extracted preamplifier, sequencer as kit cells |
+| model_trip | within 0.3 mV | -0.0001 to 0.027 mV | tt, ss_cold, ff_hot | model against extracted preamplifier |
 | function | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 10 samples each | extracted preamplifier |
 | function_tt | at most 0.5 mV | 0.021 mV | tt | extracted preamplifier |
 | stability | at least 60 deg | 108.4 deg | tt, ss_cold, ff_hot | extracted preamplifier |
 | startup | at most 2 us | 0.75 us | tt, ss_cold, ff_hot | schematic (bias block) |
+| logic_bench | 0 failed checks | 0 of 21233 | tt | RTL sequencer and channel model in Icarus |
+| logic_reset | 0 unknown outputs | 0 (8704 checks) | tt | RTL sequencer in Icarus |
+| flow_setup | at least 0 ns | 1.414 ns | slow and fast Liberty, 5% derate | routed by the stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.169 ns | slow and fast Liberty, 5% derate | routed by the stock OpenROAD flow |
+| flow_violations | 0 | 0 | | routed by the stock OpenROAD flow |
 | preamp_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.33 to 0.30 mV | tt, 30 samples | drawn preamplifier, extracted |
 | no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | extracted preamplifier |
 | input_noise (stretch) | at most 150 uV | 135.9 uV | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C, extracted preamplifier |
 | ramp_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, ramped and held | extracted preamplifier, sequencer as kit cells |
 | ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1.2 V in 1 us, then 0.15 V/us | extracted preamplifier, sequencer as kit cells |
-| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.515, 1.500 and 1.515 V | extracted preamplifier, sequencer as kit cells |
-| model_trip | within 0.3 mV | not built | | |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | |
+| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.503, 1.499 and 1.511 V | extracted preamplifier, sequencer as kit cells |
 
-The three ramp rows are the project's own. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector, so it rises at 1.44 to 1.54 V at every corner and crossing. The locked preamp_residual_offset row runs its 30 samples at the typical corner. The same bench with 30 samples at ss_cold and ff_hot, outside CI, gave -0.46 to 0.41 mV (design notes). The rows and parts not yet built are listed with their reasons in signoff/pending, which CI prints.
+The three ramp rows are the project's own. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector, so it rises at 1.44 to 1.54 V at every corner and crossing. The locked preamp_residual_offset row runs its 30 samples at the typical corner. The same bench with 30 samples at ss_cold and ff_hot, outside CI, gave -0.46 to 0.41 mV (design notes). The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built.
 
 ## Setting up and running
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt (gdstk among them), and `signoff`, the sign-off tool of the project, which judges every row. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt (gdstk among them), and `signoff`, the sign-off tool of the project, which judges every row. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The main job, the channel at the typical corner, builds the sequencer and runs the trip bench. It prints the code 4 trip point and the FLAG sequence of the ramp to twice the threshold and back:
 
@@ -84,16 +89,18 @@ The main job, the channel at the typical corner, builds the sequencer and runs t
 make
 ```
 
-The tests, first the Python tests of the project's own measurements, then the preamplifier's GDS from its script, then `signoff run` on each configuration in signoff/: sylis.toml (kind models, the whole channel with the extracted preamplifier) and sylis_preamp.toml (kind analog, DRC, LVS, extraction and the residual offset of the drawn cell):
+The tests, first the Python tests of the project's own measurements, then the preamplifier's GDS from its script, then `signoff run` on each configuration in signoff/: sylis.toml (kind models: the whole channel with the extracted preamplifier, the model against the transistors, the sequencer's Icarus benches and its OpenROAD flow) and sylis_preamp.toml (kind analog: DRC, LVS, extraction and the residual offset of the drawn cell), side by side:
 
 ```
 make check
 ```
 
-`make layout` writes build/gds/sylis_preamp.gds, and `make doc/sylis_preamp_layout.png` redraws the layout picture from it with KLayout. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml, and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). These targets run outside CI, and their figures are recorded in the design notes. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make layout` writes build/gds/sylis_preamp.gds, and `make doc/sylis_preamp_layout.png` redraws the layout picture from it with KLayout. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml, and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
 ## Documents
 
+- doc/datasheet.rst: the macro's reference manual, with every row at each corner and the main curves.
+- doc/model_sweeps.rst: the model's parameters, sweeps and its agreement with the code bench.
 - doc/design_review.rst: the plan review's findings, their fixes and the runs that cover them.
 - doc/design_notes.rst: design failures with their cause and fix, and the open points.
 - doc/bench_cpu.rst: the CPU time of each bench in the last full run.
