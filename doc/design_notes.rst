@@ -393,7 +393,7 @@ CI time
 
    The trip ratio moves by 0.3% and 0.4%, against a row from 0.7 to 1.4 met at 0.896 to 1.113, and 1 ns gives the same trip ratio as 0.5 ns to four digits. Tried and not kept: a 0.5 ns step in the offset bench (already at trtol 7) moved two of four samples at tt by +10 and -14 uV, against a sigma of 49 uV, for less than half the CPU time (22 against 50 s), so the offset bench keeps its 0.1 ns. The gate-level ramp bench keeps its 0.5 ns, because its counter flops race at 1 ns. The search steps, the search windows and the ramp of the function row are unchanged.
 
-   With a 0.5 ns step in the macro benches, the clean-clone ``.ci/run`` of commit 644df82 on the idle machine took 1938 s (32.3 minutes): 1556 s for the spec check (11046 CPU s, of which trip 4537, ramp 2804 and offset 1628), 174 s for the planted DAC fault and about 3 minutes for the preamplifier's configuration, one after the other. Two further changes followed. The macro benches take steps of up to 1 ns (76 against 95 CPU s a trip run at tt in the runs above), and ``make signoff`` runs the two configurations side by side, so that the planted faults and the preamplifier's configuration overlap the last long runs of the spec check. With both, and with the model, logic and flow benches added, ``make signoff`` at commit f2ae423 on the idle machine took 795 s, of which the spec check took 689 s (4730 CPU s, of which trip 2040 and ramp 1474) and the three planted faults 104 s (doc/bench_cpu.rst).
+   With a 0.5 ns step in the macro benches, the clean-clone ``.ci/run`` of commit 644df82 on the idle machine took 1938 s (32.3 minutes): 1556 s for the spec check (11046 CPU s, of which trip 4537, ramp 2804 and offset 1628), 174 s for the planted DAC fault and about 3 minutes for the preamplifier's configuration, one after the other. Two further changes followed. The macro benches take steps of up to 1 ns (76 against 95 CPU s a trip run at tt in the runs above), and ``make signoff`` runs the two configurations side by side, so that the planted faults and the preamplifier's configuration overlap the last long runs of the spec check. With both, and with the model, logic and flow benches added, ``make signoff`` at commit f2ae423 on the idle machine took 795 s, of which the spec check took 689 s (4730 CPU s, of which trip 2040 and ramp 1474) and the three planted faults 104 s (doc/bench_cpu.rst). The clean-clone ``.ci/run`` of commit 6801a37 on the idle machine took 959 s (16.0 minutes), with 824 s for the spec check (5569 CPU s) and 127 s for the planted faults, and the preamplifier's configuration beside it. It gave the same values for every row as the run above.
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.
