@@ -50,7 +50,7 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 
 ## Results
 
-The figures are from `make signoff` at commit f2ae423 on 2026-12-24. The clean-clone `.ci/run` of commit 6801a37, which changes only documents, the curves and the pending list since then, gave the same values for every row and took 16 minutes on eight cores. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught) and `signoff run signoff/sylis_preamp.toml` ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the residual offset row and the planted layout fault). In the models configuration the preamplifier is simulated from its extracted layout (capacitance only) and the other blocks from their netlists, with estimated junction areas and wire loads. Rows whose bench holds the preamplifier are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
+The figures are from `make signoff` at commit f2ae423 on 2026-12-24. The clean-clone `.ci/run` of commit 6801a37, which since then changes only documents, the curves, a comment in the ramp bench and the pending list, gave the same values for every row and took 16 minutes on eight cores. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught) and `signoff run signoff/sylis_preamp.toml` ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the residual offset row and the planted layout fault). In the models configuration the preamplifier is simulated from its extracted layout (capacitance only) and the other blocks from their netlists, with estimated junction areas and wire loads. Rows whose bench holds the preamplifier are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
