@@ -142,8 +142,8 @@ ramp-table:
 
 # model sweeps on the parameters that the model bench extracts at each corner, and the transistor
 # code bench at the same corners with its windows scaled by T/300 K, outside CI. The code bench's own
-# row, at 27 C only, fails away from tt, so the runs' exit codes are not read and the curves check
-# that every code found its trip point
+# row, at 27 C only, fails away from tt, so the runs' exit codes are not read; each run must instead
+# print a trip point for all eight codes
 SWEEP := build/sweep
 SWEEP_CORNERS := tt ss_cold ff_hot
 
@@ -157,7 +157,11 @@ sweep: layout
 	  corner=$${run%:*}; \
 	  signoff sim signoff/sylis.toml codes --corner $$corner --samples 0 --at window=$${run#*:} \
 	    --out $(SWEEP)/codes/$$corner > $(SWEEP)/codes.$$corner.txt 2>&1; \
-	  grep "^code [0-7] trip" $(SWEEP)/codes/$$corner/spec/codes/$${corner}_window_*/run.log | tr '\n' ' '; echo; \
+	  log=$$(ls $(SWEEP)/codes/$$corner/spec/codes/$${corner}_window_*/run.log 2>/dev/null); \
+	  if [ -z "$$log" ] || [ "$$(grep -c "^code [0-7] trip" $$log)" != 8 ]; then \
+	    cat $(SWEEP)/codes.$$corner.txt; echo "code bench at $$corner: not every code found its trip point" >&2; exit 1; \
+	  fi; \
+	  grep "^code [0-7] trip" $$log | tr '\n' ' '; echo; \
 	done
 	@set -o pipefail; for corner in $(SWEEP_CORNERS); do \
 	  echo "model sweep at $$corner"; mkdir -p $(SWEEP)/$$corner; \
