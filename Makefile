@@ -67,17 +67,21 @@ review: rtl
 	  head -n 2 $$out; \
 	done
 
-# drawn preamplifier; signoff needs its GDS
-.PHONY: layout
-layout: build/gds/sylis_preamp.gds
+# drawn cells; signoff simulates their extractions, so every run needs the GDS
+DRAWN := sylis_preamp
 
-build/gds/sylis_preamp.gds: layout/sylis_preamp.py
-	$(PYTHON) layout/sylis_preamp.py $@
+.PHONY: layout layout-plots
+layout: $(DRAWN:%=build/gds/%.gds)
 
-signoff: layout
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(PYTHON) layout/$*.py $@
 
-doc/sylis_preamp_layout.png: build/gds/sylis_preamp.gds layout/render.py
-	klayout -zz -r layout/render.py
+signoff channel: layout
+
+layout-plots: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/render.py
+	klayout -zz -rd cell=$* -r layout/render.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high

@@ -7,51 +7,5 @@ sylis residual offset at code 0 after auto-zero
 .include $ROOT/benches/lib/pins.inc
 xdut vdd_m 0 sense_p sense_n pd code0 code1 code2 phase lclk dec biasok sylis_core
 
-.control
-set num_threads=1
-save v(dec) v(pad) v(core) v(supply)
-let period = 50n
-
-* four cycles of auto-zero before the search
-let tnext = 25n + 4*period + 10n
-stop when time > $&tnext
-tran 0.1n 1.2u
-let vdd = v(supply)[0]
-let half = 0.5*vdd
-
-* successive approximation of the strap drop, read at the latch 10 ns after each decision
-let lo = -2m
-let hi = 2.1m
-let current = (lo + hi)/2
-let drop_hi = 0
-let flagged = 0
-let step = 0
-alter vctl dc = $&current
-while step < 11
-  let tnext = tnext + period
-  delete all
-  stop when time > $&tnext
-  resume
-  let n = length(time)
-  let drop = v(pad)[n-1] - v(core)[n-1]
-  if v(dec)[n-1] > half
-    let hi = current
-    let drop_hi = drop
-    let flagged = 1
-  else
-    let lo = current
-  end
-  let current = (lo + hi)/2
-  alter vctl dc = $&current
-  let step = step + 1
-end
-if flagged > 0.5
-  let offset_mv = drop_hi*1000
-  echo "offset_mv = $&offset_mv"
-else
-  echo "no decision above threshold in the search range, offset not printed"
-end
-* analysis time for the bench's CPU record
-rusage time
-.endc
+.include $ROOT/benches/lib/offset.inc
 .end

@@ -3,10 +3,12 @@ import os
 import pya
 
 view = pya.LayoutView()
-view.load_layout("build/gds/sylis_preamp.gds", 0)
+view.load_layout(f"build/gds/{cell}.gds", 0)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image("doc/sylis_preamp_layout.png", 900, 860)
+box = view.active_cellview().cell.dbbox()
+width = 900
+view.save_image(f"doc/{cell}_layout.png", width, max(200, int(width * box.height() / box.width())))

@@ -1,145 +1,10 @@
 import sys
-from pathlib import Path
 
-import gdstk
+from draw import PFET_REACH, SD, begin, box, centred, fingers, gate_contact, implant, label, mim, poly_resistor, row, \
+    stack, tap_strip, write
 
 # input capacitor side in um, equal to w and l of xcinp and xcinn
 CAP_SIDE = 27.4
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
-    "capm": (89, 44), "boundary": (235, 4),
-}
-PINS = {"li": (67, 16, 5), "met1": (68, 16, 5), "met2": (69, 16, 5), "met3": (70, 16, 5)}
-
-GRID = 0.005
-SD = 0.29
-
-# A pfet's poly contact must clear its p+ diffusion by 0.235 um (licon.9 with psdm.5a).
-PFET_REACH = 0.32
-
-cell = gdstk.Cell("sylis_preamp")
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    number, kind = LAYERS[layer]
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
-
-
-def centred(layer, x, y, width, height):
-    x, y = snap(x), snap(y)
-    box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def label(text, layer, x, y, width=0.3, height=0.3):
-    number, pin, kind = PINS[layer]
-    box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    cell.add(gdstk.rectangle((snap(x - width / 2), snap(y - height / 2)), (snap(x + width / 2), snap(y + height / 2)),
-                             layer=number, datatype=pin))
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
-
-
-# via stacks
-
-PAD = {"li": (0.33, 0.17), "met1": (0.32, 0.32), "met2": (0.37, 0.37), "met3": (0.5, 0.5), "met4": (0.5, 0.5)}
-CUT = {"li": ("mcon", 0.17), "met1": ("via", 0.15), "met2": ("via2", 0.2), "met3": ("via3", 0.2)}
-ORDER = ["li", "met1", "met2", "met3", "met4"]
-
-
-def stack(x, y, low, high):
-    levels = ORDER[ORDER.index(low):ORDER.index(high) + 1]
-    for level in levels:
-        centred(level, x, y, *PAD[level])
-    for level in levels[:-1]:
-        cut, side = CUT[level]
-        centred(cut, x, y, side, side)
-
-
-def column(cut, side, pitch, x, y0, y1):
-    count = max(1, int((y1 - y0 - side) / pitch + 1e-6) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        centred(cut, x, start + index * pitch, side, side)
-
-
-def row(cut, side, pitch, y, x0, x1):
-    count = max(1, int((x1 - x0 - side) / pitch + 1e-6) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        centred(cut, start + index * pitch, y, side, side)
-
-
-# transistor rows
-
-def fingers(x0, y0, width, gates, strips):
-    x, strip_x, gate_x = x0, [], []
-    for index, length in enumerate(gates):
-        strip_x.append(x + strips[index] / 2)
-        x += strips[index]
-        gate_x.append(x + length / 2)
-        x += length
-    strip_x.append(x + strips[-1] / 2)
-    x += strips[-1]
-    box("diff", x0, y0, x, y0 + width)
-    for centre, length in zip(gate_x, gates):
-        box("poly", centre - length / 2, y0 - 0.13, centre + length / 2, y0 + width + 0.13)
-    for centre in strip_x:
-        contacts(centre, y0, y0 + width)
-    return strip_x, gate_x, x
-
-
-def contacts(x, y0, y1):
-    column("licon", 0.17, 0.34, x, y0 + 0.06, y1 - 0.06)
-    # li and met1 reach past the last licon, and past the diffusion on a narrow strip
-    low, high = (y0 + y1) / 2 - 0.165, (y0 + y1) / 2 + 0.165
-    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-    low = min(low, (y0 + y1) / 2 - (count - 1) * 0.17 - 0.165)
-    high = max(high, (y0 + y1) / 2 + (count - 1) * 0.17 + 0.165)
-    box("li", x - 0.085, low, x + 0.085, high)
-    column("mcon", 0.17, 0.36, x, low + 0.06, high - 0.06)
-    box("met1", x - 0.115, low, x + 0.115, high)
-    return low, high
-
-
-def gate_contact(x, edge, length, up=True, reach=0.275):
-    sign = 1 if up else -1
-    centre = edge + sign * reach
-    if length >= 0.33:
-        box("poly", x - length / 2, edge, x + length / 2, centre + sign * 0.165)
-    else:
-        box("poly", x - length / 2, edge, x + length / 2, edge + sign * 0.13)
-        box("poly", x - 0.135, edge + sign * 0.11, x + 0.135, centre + sign * 0.165)
-    centred("licon", x, centre, 0.17, 0.17)
-    centred("npc", x, centre, 0.37, 0.37)
-    centred("li", x, centre, max(length, 0.33), 0.17)
-    return centre
-
-
-def implant(layer, x0, y0, x1, y1, margin=0.125):
-    box(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
-
-
-def tap_strip(x0, y0, x1, y1, kind):
-    box("tap", x0, y0, x1, y1)
-    implant(kind, x0, y0, x1, y1)
-    if x1 - x0 > y1 - y0:
-        row("licon", 0.17, 0.34, (y0 + y1) / 2, x0 + 0.12, x1 - 0.12)
-        row("mcon", 0.17, 0.36, (y0 + y1) / 2, x0 + 0.12, x1 - 0.12)
-    else:
-        column("licon", 0.17, 0.34, (x0 + x1) / 2, y0 + 0.12, y1 - 0.12)
-        column("mcon", 0.17, 0.36, (x0 + x1) / 2, y0 + 0.12, y1 - 0.12)
-    box("li", x0, y0, x1, y1)
-    box("met1", x0, y0, x1, y1)
-
 
 # floorplan in um, mirrored about x = 0 wherever the two halves match
 EDGE = 31.6
@@ -279,12 +144,7 @@ def loads():
     rows = [RING_Y + 1.5 + index * RES_PITCH for index in range(4)]
     left, right = -body / 2, body / 2
     for y in rows:
-        box("poly", left - head, y - 0.345, right + head, y + 0.345)
-        box("polyres", left, y - 0.345, right, y + 0.345)
-        for start in [left - 2.0, right]:
-            box("licon", start, y - 0.095, start + 2.0, y + 0.095)
-        for start, end in [(left - head, left + 0.08), (right - 0.08, right + head)]:
-            box("li", start, y - 0.345, end, y + 0.345)
+        poly_resistor(left, right, y, 0.69, head)
     box("rpm", left - head - 0.2, rows[0] - 0.635, right + head + 0.2, rows[-1] + 0.635)
     box("npc", left - head - 0.095, rows[0] - 0.44, right + head + 0.095, rows[-1] + 0.44)
 
@@ -417,33 +277,19 @@ def switches():
 
 def capacitors():
     for sign in [-1, 1]:
-        inner, outer = sign * CAP_GAP / 2, sign * (CAP_GAP / 2 + CAP_SIDE)
-        box("capm", inner, CAP_Y, outer, CAP_Y + CAP_SIDE)
-        box("met3", inner - sign * 0.3, CAP_Y - 0.3, outer + sign * 0.3, CAP_Y + CAP_SIDE + 0.3)
-        box("met4", inner + sign * 0.2, CAP_Y + 0.2, outer - sign * 0.2, CAP_Y + CAP_SIDE - 0.2)
-        count = int((CAP_SIDE - 0.8) / 0.8) + 1
-        start = (CAP_SIDE - (count - 1) * 0.8) / 2
-        for i in range(count):
-            for j in range(count):
-                x = min(inner, outer) + start + i * 0.8
-                centred("via3", x, CAP_Y + start + j * 0.8, 0.2, 0.2)
+        mim(sign * CAP_GAP / 2, CAP_Y, sign * (CAP_GAP / 2 + CAP_SIDE), CAP_Y + CAP_SIDE)
 
 
 def build():
+    begin("sylis_preamp")
     bottom_rail()
     tail_mirror()
     input_pair()
     loads()
     switches()
     capacitors()
-    low, high = cell.bounding_box()
-    box("boundary", low[0], low[1], high[0], high[1])
 
 
 if __name__ == "__main__":
     build()
-    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sylis_preamp.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("sylis_preamp", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(target)
+    write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sylis_preamp.gds")

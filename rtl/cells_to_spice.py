@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON netlist of kit cells as a SPICE subcircuit."""
-
 import argparse
 import json
 import re
@@ -88,7 +86,7 @@ def convert(netlist, top, ports, outputs, subckt, order):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Yosys JSON netlist of kit cells as a SPICE subcircuit")
     parser.add_argument("netlist", help="Yosys write_json output")
     parser.add_argument("kit_spice", help="the kit's standard-cell SPICE")
     parser.add_argument("liberty", help="the Liberty used in synthesis")

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""CPU seconds of each bench's runs in a signoff run folder, as an rst table.
-
-Usage: python3 scripts/bench_cpu.py build/signoff/sylis/spec
-"""
-
 import re
 import sys
 from pathlib import Path

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""CPU seconds per simulated microsecond between the marks a bench prints.
-
-A bench prints `cpu mark NAME TIME_US` and then runs `rusage time`, which
-prints `Total analysis time (seconds) = X`. Each segment between two marks
-is reported as `cpu_NAME_s_per_us`, named after the mark that ends it.
-"""
-
 import os
 import re
 import sys

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet curves from a signoff run of signoff/sylis.toml, the model sweeps and the supply sweep.
-
-Usage: python3 scripts/datasheet_plots.py SPEC_FOLDER SWEEP_FOLDER SUPPLY_FOLDER OUT_FOLDER
-"""
-
 import csv
 import io
 import re

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Slack and violations of the sequencer after the stock OpenROAD flow.
-
-No figure is printed unless every report is present and read.
-"""
-
 import json
 import math
 import re

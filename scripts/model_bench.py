@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Model against transistors at one corner, run by signoff as the command of the model bench."""
-
 import os
 import re
 import subprocess

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Channel model parameters from the figures of block runs at one corner, in SI units."""
-
 import math
 import re
 

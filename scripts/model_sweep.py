@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Code and temperature sweep of the channel model, and its flag probability near the code 4 threshold."""
-
 import argparse
 import csv
 import re

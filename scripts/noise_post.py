@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Input-referred noise estimate of the auto-zeroed comparator.
-
-The noise deck prints, from .noise in the auto-zero phase, the integrated
-differential noise across the two input capacitors (sampled_uv), which is what
-opening AZ1 holds, and the gate noise density at 10 MHz (density_nv), which
-stands for the amplifier's own input density. This script adds the sampled kT/C of the two input capacitors and the
-compare-phase noise over two poles of tau each, and prints the total as an
-estimate: ngspice has no periodic noise analysis.
-"""
-
 import math
 import os
 import re

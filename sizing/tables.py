@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID and inverter delay tables from ngspice, one file a corner.
-
-Usage: python3 sizing/tables.py OUTDIR
-"""
-
 import os
 import subprocess
 import sys
