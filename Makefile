@@ -68,7 +68,7 @@ review: rtl
 	done
 
 # drawn cells; signoff simulates their extractions, so every run needs the GDS
-DRAWN := sylis_preamp
+DRAWN := sylis_preamp sylis_stage2 sylis_latch sylis_dac
 
 .PHONY: layout layout-plots
 layout: $(DRAWN:%=build/gds/%.gds)

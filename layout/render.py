@@ -10,5 +10,5 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 box = view.active_cellview().cell.dbbox()
-width = 900
-view.save_image(f"doc/{cell}_layout.png", width, max(200, int(width * box.height() / box.width())))
+scale = 900 / max(box.width(), box.height())
+view.save_image(f"doc/{cell}_layout.png", int(box.width() * scale), int(box.height() * scale))

@@ -9,8 +9,9 @@ xinvb2 CODE2 VSS VSS VDD VDD code2_b sky130_fd_sc_hd__inv_1
 xinvt2 code2_b VSS VSS VDD VDD code2_t sky130_fd_sc_hd__inv_1
 
 * current sink
-xmdiode IB_DAC IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 each for about 2% ratio sigma, l 8 for rout
-xmsink tap7 IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two fingers each, so the diode, the sink and its dummy share one diffusion with every drain between sources
+xmdiode IB_DAC IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 $ 32 um2 each for about 2% ratio sigma, l 8 for rout
+xmsink tap7 IB_DAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmclamp IB_DAC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tap string, r_u of 1 kohm at 27 c with its head
@@ -23,25 +24,26 @@ xru6 tap5 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 xru7 tap6 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 
 * tap tree
-xms0_0 SENSE_P code0_t lev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm at ss, 1.62 v, -40 c
-xms0_1 tap1 code0_b lev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms0_2 tap2 code0_t lev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms0_3 tap3 code0_b lev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms0_4 tap4 code0_t lev0_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms0_5 tap5 code0_b lev0_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms0_6 tap6 code0_t lev0_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms0_7 tap7 code0_b lev0_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms1_0 lev0_0 code1_t lev1_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms1_1 lev0_1 code1_b lev1_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms1_2 lev0_2 code1_t lev1_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms1_3 lev0_3 code1_b lev1_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms2_0 lev1_0 code2_t VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms2_1 lev1_1 code2_b VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* each pair of switches shares its source strip
+xms0_0 SENSE_P code0_t lev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 $ about 1 kohm at ss, 1.62 v, -40 c
+xms0_1 tap1 code0_b lev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms0_2 tap2 code0_t lev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms0_3 tap3 code0_b lev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms0_4 tap4 code0_t lev0_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms0_5 tap5 code0_b lev0_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms0_6 tap6 code0_t lev0_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms0_7 tap7 code0_b lev0_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms1_0 lev0_0 code1_t lev1_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms1_1 lev0_1 code1_b lev1_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms1_2 lev0_2 code1_t lev1_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms1_3 lev0_3 code1_b lev1_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms2_0 lev1_0 code2_t VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xms2_1 lev1_1 code2_b VTH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * matched sense_n path
 * a replica of the string and tree, carrying no current, so the sense_n plate sees the
 * same resistance and switch kick as the vth plate at every code
-xmsink_dummy rep7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain load of the sink, held off
+xmsink_dummy rep7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 $ drain load of the sink, held off
 xrr1 SENSE_N rep1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrr2 rep1 rep2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrr3 rep2 rep3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
@@ -49,52 +51,19 @@ xrr4 rep3 rep4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrr5 rep4 rep5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrr6 rep5 rep6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
 xrr7 rep6 rep7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.14
-xmr0_0 SENSE_N code0_t rlev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr0_1 rep1 code0_b rlev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr0_2 rep2 code0_t rlev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr0_3 rep3 code0_b rlev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr0_4 rep4 code0_t rlev0_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr0_5 rep5 code0_b rlev0_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr0_6 rep6 code0_t rlev0_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr0_7 rep7 code0_b rlev0_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr1_0 rlev0_0 code1_t rlev1_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr1_1 rlev0_1 code1_b rlev1_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr1_2 rlev0_2 code1_t rlev1_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr1_3 rlev0_3 code1_b rlev1_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr2_0 rlev1_0 code2_t SNP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr2_1 rlev1_1 code2_b SNP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr0_0 SENSE_N code0_t rlev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr0_1 rep1 code0_b rlev0_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr0_2 rep2 code0_t rlev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr0_3 rep3 code0_b rlev0_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr0_4 rep4 code0_t rlev0_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr0_5 rep5 code0_b rlev0_2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr0_6 rep6 code0_t rlev0_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr0_7 rep7 code0_b rlev0_3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr1_0 rlev0_0 code1_t rlev1_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr1_1 rlev0_1 code1_b rlev1_0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr1_2 rlev0_2 code1_t rlev1_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr1_3 rlev0_3 code1_b rlev1_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr2_0 rlev1_0 code2_t SNP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmr2_1 rlev1_1 code2_b SNP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
-* wire loads
-cw_lev0_0 lev0_0 VSS 2f
-cw_lev0_1 lev0_1 VSS 2f
-cw_lev0_2 lev0_2 VSS 2f
-cw_lev0_3 lev0_3 VSS 2f
-cw_lev1_0 lev1_0 VSS 3f
-cw_lev1_1 lev1_1 VSS 3f
-cw_tap1 tap1 VSS 1f
-cw_tap2 tap2 VSS 1f
-cw_tap3 tap3 VSS 1f
-cw_tap4 tap4 VSS 1f
-cw_tap5 tap5 VSS 1f
-cw_tap6 tap6 VSS 1f
-cw_tap7 tap7 VSS 1f
-cw_rlev0_0 rlev0_0 VSS 2f
-cw_rlev0_1 rlev0_1 VSS 2f
-cw_rlev0_2 rlev0_2 VSS 2f
-cw_rlev0_3 rlev0_3 VSS 2f
-cw_rlev1_0 rlev1_0 VSS 3f
-cw_rlev1_1 rlev1_1 VSS 3f
-cw_rep1 rep1 VSS 1f
-cw_rep2 rep2 VSS 1f
-cw_rep3 rep3 VSS 1f
-cw_rep4 rep4 VSS 1f
-cw_rep5 rep5 VSS 1f
-cw_rep6 rep6 VSS 1f
-cw_rep7 rep7 VSS 1f
-cw_code0_b code0_b VSS 2f
-cw_code0_t code0_t VSS 2f
-cw_code1_b code1_b VSS 2f
-cw_code1_t code1_t VSS 2f
-cw_code2_b code2_b VSS 2f
-cw_code2_t code2_t VSS 2f
 .ends sylis_dac

@@ -4,14 +4,14 @@
 * 3 uA in, l 1 for matching with the tail fingers
 xmbias IB_ST2 IB_ST2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ten fingers of the bias device, 30 uA
-xmtail tail IB_ST2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=3.2 as=3.8 pd=24 ps=28
+xmtail tail IB_ST2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 * pd clamp, leakage only
-xmclamp IB_ST2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmclamp IB_ST2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair
 * gm/id 20 at 15 uA
-xminp dn INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=22 ps=32
-xminn dp INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=22 ps=32
+xminp dn INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=3.625 pd=21.16 ps=26.45
+xminn dp INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=3.625 pd=21.16 ps=26.45
 
 * loads
 * 37 kohm for a gain of 10 at the latch after the capacitive divider
@@ -22,8 +22,6 @@ xrloadn VDD dn VSS sky130_fd_pr__res_high_po w=0.69 l=76
 * 0.25 pf, bottom plate on the driven side
 xcoutp OUTP dp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcoutn OUTN dn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-cbp dp VSS 30f
-cbn dn VSS 30f
 
 * reset to vdd
 * The latch inputs float during compare and sit off vdd by the signal, so l is 0.5
@@ -31,11 +29,4 @@ cbn dn VSS 30f
 xmrstp OUTP AZ2_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrstn OUTN AZ2_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wiring
-cw_tail tail VSS 5f
-cw_dp dp VSS 5f
-cw_dn dn VSS 5f
-cw_outp OUTP VSS 3f
-cw_outn OUTN VSS 3f
-cw_ib IB_ST2 VSS 3f
 .ends

@@ -12,9 +12,8 @@ rpd pd_src pd 1k
 cpd pd 0 0.3p
 vhigh code_high 0 {vdd}
 
-* reference with the preamplifier and stage 2 tails as loads
+* reference loaded by the preamplifier and the stage 2 tail
 xbias pad 0 pd ib_pre ib_st2 ib_dac biasok sylis_bias
-xlpre ib_pre ib_pre 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preamplifier tail mirror input
 xlst2 ib_st2 ib_st2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stage 2 tail mirror input
 xbiasok_load biasok 0 0 pad pad biasok_buf sky130_fd_sc_hd__buf_1
 
@@ -24,16 +23,12 @@ rc1 code_high c1 1k
 rc2 code_high c2 1k
 xdac pad 0 pd pad core c0 c1 c2 ib_dac vth snp sylis_dac
 
-* compare switches into the input capacitors, closed
+* the preamplifier in unity feedback with its compare switches closed, so both plates load the taps
+vaz1 az1 0 {vdd}
+vaz1_b az1_b 0 0
+vsense_g sense_g 0 {vdd}
 vcmp_g cmp_g 0 0
-.subckt plate in pad cmp_g
-xmcmp in cmp_g plate pad sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the preamplifier's compare switch
-xcin gate plate sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pf input capacitor
-cbottom plate 0 150f
-rgate gate 0 10meg
-.ends plate
-xpvth vth pad cmp_g plate
-xpsnp snp pad cmp_g plate
+xpre pad 0 pd pad vth snp ib_pre az1 az1_b sense_g cmp_g out_p out_n sylis_preamp
 
 .control
 set num_threads=1

@@ -1,0 +1,16 @@
+sylis residual offset at code 0 with the drawn second stage
+.param code0=0 code1=0 code2=0
+.include $ROOT/spice/sylis_bias.spice
+.include $ROOT/spice/sylis_dac.spice
+.include $ROOT/spice/sylis_phase.spice
+.include $ROOT/spice/sylis_preamp.spice
+.include $ROOT/spice/sylis_latch.spice
+.include $ROOT/spice/sylis_core.spice
+.include $ROOT/benches/lib/supply.inc
+.include $ROOT/benches/lib/strap.inc
+.include $ROOT/benches/lib/core.inc
+.include $ROOT/benches/lib/pins.inc
+xdut vdd_m 0 sense_p sense_n pd code0 code1 code2 phase lclk dec biasok sylis_core
+
+.include $ROOT/benches/lib/offset.inc
+.end
