@@ -73,7 +73,7 @@ DRAWN := sylis_preamp sylis_stage2 sylis_latch sylis_dac
 .PHONY: layout layout-plots
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/draw.py
+build/gds/%.gds: layout/%.py layout/draw.py layout/amplifier.py
 	$(PYTHON) layout/$*.py $@
 
 signoff channel: layout
@@ -82,6 +82,11 @@ layout-plots: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds layout/render.py
 	klayout -zz -rd cell=$* -r layout/render.py
+
+# the drawn latch's own offset at its inputs, 30 samples at tt, outside CI
+.PHONY: latch-alone
+latch-alone: layout
+	signoff sim signoff/review/latch_alone.toml latch_alone --corner tt --samples 30
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high

@@ -130,7 +130,7 @@ The preamplifier is drawn by ``layout/sylis_preamp.py`` (``make layout``), 63 um
 The imbalance is far below the 0.11 fF that would use the whole 0.2 mV charge budget of case 13 of the design review. The extraction also puts about 42 fF of wiring in parallel with each input capacitor, and only 9.3 fF from each plate to ground against the 120 fF that the schematic had estimated.
 
 Residual offset of the drawn cell
-   The preamplifier bench (sylis_preamp configuration) reads the output step from the end of auto-zero to the end of compare with equal plates, and divides it by the gain from a 2 mV strap step two cycles later. The locked row runs its 30 samples at tt: -0.33 to 0.30 mV (mean -/+ 3 sigma) in the clean-clone CI run. Before the supply detector was added to the bias block, ``signoff sim signoff/sylis_preamp.toml preamp --corner ss_cold,ff_hot --samples 30`` gave sigma of 0.144 mV at ss_cold and 0.093 mV at ff_hot, -0.46 to 0.41 mV over both, and the same run at tt gave -0.27 to 0.28 mV. The ss_cold figure is the thinnest, with 0.04 mV of margin. These two corners were not rerun after the bias change.
+   The preamplifier bench (sylis_preamp configuration) reads the output step from the end of auto-zero to the end of compare with equal plates, and divides it by the gain from a 2 mV strap step two cycles later. The locked row runs its 30 samples at every corner. ``signoff run signoff/sylis_preamp.toml`` at commit 6625f4b gave -0.332 to 0.299 mV at tt, -0.430 to 0.394 mV at ss_cold and -0.354 to 0.328 mV at ff_hot (mean -/+ 3 sigma), so ss_cold keeps 0.07 mV of margin.
 
 DRC faults while drawing
    The first drawings failed on contacts overlapping where the guard ring's horizontal and vertical tap strips crossed, on cuts 0.175 um wide because each cut edge was snapped to the 5 nm grid on its own, on pfet poly contacts 0.19 um from the p+ diffusion (licon.9 with psdm.5a asks for 0.235 um), on mcon columns reaching the ends of their met1 straps, on a tail drain via overlapping a pair source via, and on met3 pads under the minimum area. The guard ring's vertical strips now stop between the horizontal ones, cut centres are snapped before the edges are drawn, pfet poly contacts sit 0.32 um from the diffusion, the mcon columns stop 0.06 um short of the strap ends, the two straps share one via, and met3 pads are 0.5 um square. The sense switch drains first had no met1 strap to the plate bar, which LVS showed as platep split in two nets.
@@ -140,6 +140,123 @@ Junction areas
 
 Layout fault
    The planted fault routes gp along the AZ1_B track on met3 for about 14 um on the left half only. DRC and LVS still pass. AZ1_B then couples 0.86 fF to gp against 0.33 fF to gn, and the residual offset of the preamplifier bench moves to 0.61, 0.53 and 0.74 mV at tt, ss_cold and ff_hot (``signoff sim signoff/sylis_preamp.toml preamp --samples 0`` on a patched copy), beyond the 0.5 mV limit.
+
+Drawn stage 2, latch and DAC
+----------------------------
+
+Stage 2, the latch and the threshold DAC are drawn by ``layout/sylis_stage2.py``, ``layout/sylis_latch.py`` and ``layout/sylis_dac.py``. The four layout scripts import their boxes, cuts, contact rows, finger rows, via stacks, MIM and poly resistor shapes from ``layout/draw.py``, and the preamplifier and stage 2 take their common tail mirror rows from ``layout/amplifier.py``. The kit's standard cells in the latch and the DAC are placed as references to the kit's own GDS, which the script reads at build time. Each cell passes DRC in KLayout and Magic and LVS in its own configuration, and signoff/sylis.toml simulates all four drawn cells from their extractions (capacitance only). The figures below come from ``make check`` at commit 66b768c on 2026-12-24 unless a paragraph names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Extracted wiring (fF)
+     - Locked row, 30 samples at tt
+   * - sylis_stage2
+     - 82.4 x 41.5
+     - 100
+     - -0.264 to 0.204 mV
+   * - sylis_latch
+     - 19.1 x 38.2
+     -
+     - -0.231 to 0.205 mV
+   * - sylis_dac
+     - 74.7 x 45.6
+     - 266
+     - 0.079 mV worst code error (tt, no samples)
+
+Stage 2
+   The drawing follows the preamplifier. The tail mirror is the same row of fingers, the pair is dummy, A A B B B B A A, dummy, the two 76 um loads run side by side between dummy strips inside a p-tap guard ring, and the reset pfets and the 11 um output capacitors are mirrored about the vertical axis. AZ2 and AZ2_B cross the whole cell on met2. AZ2 drives no device in stage 2 and is carried across both halves as a port. The extraction gives these couplings:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Line
+        - OUTP (fF)
+        - OUTN (fF)
+        - dp (fF)
+        - dn (fF)
+      * - AZ2
+        - 0.0092
+        - 0.0092
+        - 0.0907
+        - 0.0907
+      * - AZ2_B
+        - 0.0693
+        - 0.0693
+        - 0.1270
+        - 0.1270
+
+   The bottom-plate nets dp and dn carry 8.5 and 8.3 fF to ground, where the schematic had estimated 30 fF and 5 fF of wiring each.
+
+AZ2 coupled more to the upper load
+   In the first drawing AZ2 coupled 0.455 fF to dp against 0.362 fF to dn, because its track ran nearest the upper load row and that row's strap, while AZ2 itself shielded AZ2_B. A grounded met2 strap now runs over the top side of the load ring, which makes both 0.0907 fF.
+
+Guard ring contacts off the grid
+   The side contact columns of the stage 2 guard ring were centred on half a grid step, so each snapped contact left 0.185 um gaps (ct.2 and mcon.2). The ring's top now sits 0.705 um above the last load row instead of 0.7 um.
+
+Stage 2 layout fault
+   A bench run at tt with no mismatch and a capacitor from AZ2_B to one latch input gave -0.028, -0.190, -0.500 and -0.943 mV of residual offset for 0, 1, 3 and 6 fF, about -0.155 mV per fF, so the row sees about 1.6 fF of unequal AZ2_B coupling and not a few tenths of a fF. The planted fault brings AZ2_B down from above on a met5 strap across the OUTP capacitor only. DRC and LVS still pass, AZ2_B then couples 3.00 fF to OUTP against 0.077 fF to OUTN, and the row moves to -0.746 to -0.253 mV.
+
+Latch
+   Each half of the latch mirrors the other with the p and n sides exchanged. The input pair, the nmos cross-coupled pair and the pmos cross-coupled pair are each split over two rows that swap sides, so each pair has a common centroid, and the input pair has end dummies. The clock device sits on the axis. The precharge devices, the two kit inverters and the two kit NOR gates are mirrored about the axis, with kit tap cells at both ends of the logic row and on the axis. The netlist's tail has two fingers and the cross-coupled devices four, at the same total width. The extraction gives LCLK 0.983 and 0.959 fF to op and on, 0.321 and 0.320 fF to dp and dn, and 0.0309 fF to each input. The total capacitance of op and on is 25.63 and 25.62 fF, and of dp and dn 18.79 fF each.
+
+Latch offset at its inputs
+   ``make latch-alone`` drives the drawn latch as stage 2 does (37 kohm source resistors, 11 um output capacitors and reset pfets to VDD on AZ2_B, clocks from sylis_phase) and searches the input difference at which DEC turns. Its 30 samples at tt gave a mean of -0.31 mV and a sigma of 3.86 mV, and the same bench with no mismatch gives -1.1 mV against 0.01 mV on the schematic. Through A1*A2*s of about 68 that is about 0.17 mV at the comparator input at 3 sigma, which the latch row shows as -0.231 to 0.205 mV.
+
+Latch riser links
+   The first extraction gave -7.7 mV of systematic offset at the latch inputs. The four met4 links that join each net's left and right risers crossed the rows at different heights and picked up different neighbours (dn to op 2.39 fF against dp to on 2.00 fF). The links now run in their own zone below the cell, in the order op, dp, dn, on between two ground strips, with every riser carried through the whole zone. The offset fell to -1.1 mV, for about 5 fF more on op and on. The same move brought LCLK to dp and dn from 0.230 and 0.213 fF to equal.
+
+Latch layout fault
+   At the latch, LCLK coupling onto op costs about 33 mV per fF, a plain load on op about 8.6 mV per fF and on dp about 6.3 mV per fF. The planted fault widens the left LCLK riser to 0.6 um on met4 over the op riser for about 26 um. DRC and LVS still pass, LCLK gains 1.16 fF to op, and the latch's own offset at tt moves from -1.1 to +22.0 mV. The row moves to 0.087 to 0.526 mV, so the fault is caught with only 0.026 mV to spare. A 0.3 um riser gave +19.6 mV at the latch and would not be seen, which is what a row referred to the comparator's input allows.
+
+DAC
+   The seven string units and their seven replica units are interleaved in one row of res_high_po units (w 1.41 um, l 3.14 um, current along y), with a dummy unit at each end. The replica half is the string half turned over and moved one column, so the two tap trees are mirror images offset by one unit, and each tree's wiring to its own units is identical. The diode, the sink and the sink's dummy share one diffusion with dummies at the ends, each as two fingers of 2 um (the netlist now gives nf=2 at the same W and L), so every drain sits between two sources. The code buffers are kit inverters placed beside the array. R_REF in sylis_bias is to be drawn with its current in the same direction as the units. The extracted couplings of the buffered code lines to the string side and the replica side agree within 0.007 fF, and the code pins themselves couple to neither side. CODE0's buffered lines couple 0.063 to 0.065 fF to each odd or even tap, and code2_b and code2_t 0.053 and 0.056 fF to both VTH and SNP.
+
+   The DAC bench (``signoff run signoff/sylis_dac.toml``) reads SNP minus VTH 1 ns before a decision, three cycles after each code is set, with zero strap current, in sylis_core fed by sylis_bias and loaded by the preamplifier's compare switches and input capacitors:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - 0
+        - 1
+        - 2
+        - 3
+        - 4
+        - 5
+        - 6
+        - 7
+      * - SNP - VTH (mV)
+        - 0.0020
+        - 0.9987
+        - 1.9937
+        - 2.9862
+        - 3.9760
+        - 4.9620
+        - 5.9445
+        - 6.9212
+
+   The error grows about as the square of the code, to 0.079 mV at code 7. The review DAC bench, which reads the taps with the compare switches open, gives 0.9987 mV a step, so the loss appears only while the plates are connected in the compare phase. Its cause has not been established.
+
+DAC coupling at the array
+   Magic extracts coupling to about 8 um sideways. The code risers first sat 5 um from the first string unit, which gave code2_t 84 aF to tap1 against 2 aF to rep1, and the tap7 and rep7 down-runs passed through the replica tree's code lines, 0.085 against 0.028 fF from code2_b. The buffers and risers, the down-runs and the sink were moved more than 8 um from the array and the code lines, and every code track now ends the same distance past its tree.
+
+DAC drawing faults
+   The first DRC runs failed on met1 spacing between the IB_DAC pad and the diode strip, met1 area on the clamp drain, a met2 notch at the buffer jumper and licon spacing on the sink tap rail, whose contact row was centred off the 5 nm grid. The pad was moved, the strip lengthened, the jumper widened to its via pad and the rail end put on a 0.1 um grid.
+
+DAC layout fault
+   LVS compares resistor W and L, so a unit shorted, paralleled or shortened fails LVS (a dummy in parallel showed as W 2.82, a shortened body as L 2.64). LVS merges fingers and compares total width only, so the planted fault draws the diode as one 4 um finger while the sink keeps two 2 um fingers. DRC and LVS pass, the sink current falls by about 10%, code 7 reads 6.262 mV, and the row moves from 0.079 to 0.738 mV.
+
+Netlist fault of the DAC no longer simulated
+   The planted circuit fault of the models configuration swapped code0_t and code0_b on the DAC's tap tree in its netlist. Once signoff/sylis.toml simulated the DAC from its extraction, the patched netlist no longer reached any bench, and a run of that fault alone reported that no item of function_tt went from pass to fail. The circuit fault now wires CODE0 and CODE1 to the DAC in the wrong order in sylis_core, which stays a netlist, and function_tt catches it.
+
+Plate loads of the DAC benches
+   The model's DAC deck and the review DAC bench loaded each plate with an estimated 150 fF to ground, against 9.3 fF extracted on the preamplifier. Both now load the DAC with the extracted preamplifier, held in its compare phase. The model's DAC step moved from 0.99793 to 0.99869 mV and its trip error at tt stayed 0.0058 mV. The review bench's plate time constant at code 4 fell from 2.09 to 0.71 ns, and the time to settle within 0.1 mV from 9.5 to 4.7 ns (``signoff sim signoff/sylis.toml dac model --corner tt --samples 0``, before and after).
+
+Main job on a fresh clone
+   ``make`` on a fresh clone failed with "there is no file build/gds/sylis_preamp.gds", because the channel target built the sequencer but not the layout that signoff/sylis.toml simulates. The channel and signoff targets now depend on the layouts of every drawn cell, and ``.ci/run`` runs ``make`` on its clean checkout before ``make check``.
 
 Input noise
 -----------

@@ -3,8 +3,8 @@ set num_threads=1
 save v(dec) v(pad) v(core) v(supply)
 let period = 50n
 
-* four cycles of auto-zero before the search
-let tnext = 25n + 4*period + 10n
+* two cycles of auto-zero before the search
+let tnext = 25n + 2*period + 10n
 stop when time > $&tnext
 tran 0.1n 1.2u
 let vdd = v(supply)[0]
@@ -18,7 +18,7 @@ let drop_hi = 0
 let flagged = 0
 let step = 0
 alter vctl dc = $&current
-while step < 11
+while step < 9
   let tnext = tnext + period
   delete all
   stop when time > $&tnext

@@ -23,10 +23,10 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 | Cell | File | Contents |
 |---|---|---|
 | sylis_bias | spice/sylis_bias.spice | beta multiplier (K = 8), start-up, power-down clamps, mirrors, BIASOK with a headroom detector and a supply detector |
-| sylis_dac | spice/sylis_dac.spice | 7-unit tap string, NMOS sink, PMOS tap tree, replica string and tree for SENSE_N |
+| sylis_dac | spice/sylis_dac.spice, layout/sylis_dac.py | 7-unit tap string, NMOS sink, PMOS tap tree, replica string and tree for SENSE_N; drawn and simulated extracted |
 | sylis_preamp | spice/sylis_preamp.spice, layout/sylis_preamp.py | NMOS pair, res_high_po loads, 1.5 pF MIM input capacitors, sense, compare and feedback switches; drawn with gdstk and simulated extracted |
-| sylis_stage2 | spice/sylis_stage2.spice | NMOS pair, resistor loads, MIM output capacitors, reset switches |
-| sylis_latch | spice/sylis_latch.spice | StrongARM latch with a set-reset latch |
+| sylis_stage2 | spice/sylis_stage2.spice, layout/sylis_stage2.py | NMOS pair, resistor loads, MIM output capacitors, reset switches; drawn and simulated extracted |
+| sylis_latch | spice/sylis_latch.spice, layout/sylis_latch.py | StrongARM latch with a set-reset latch of kit NOR gates; drawn and simulated extracted |
 | sylis_phase | spice/sylis_phase.spice | release delay, AZ2 delay, break-before-make, switch and latch clock drivers |
 | sylis_core | spice/sylis_core.spice | the six blocks above |
 | sylis | spice/sylis.spice | sylis_core and the sequencer in d_cosim, with kit buffers on every sequencer pin |
