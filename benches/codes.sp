@@ -49,7 +49,7 @@ while code < 8
   stop when time > $&tnext
   resume
   let step = 0
-  while step < 9
+  while step < 7
     let tnext = tnext + period
     delete all
     stop when time > $&tnext

@@ -265,8 +265,20 @@ model/sylis_model.sv is a real-number model of the channel for Icarus. Its thres
 Layout
 ------
 
+The preamplifier, stage 2, the latch and the threshold DAC are drawn, and every figure marked extracted is simulated with these four cells from their extracted layouts (capacitance only). The bias block and the phase generator are simulated from their netlists, and the sequencer has been placed and routed on its own by the stock OpenROAD flow. The macro has no layout yet. Every drawn cell passes DRC in KLayout and Magic and LVS in Netgen.
+
 .. figure:: sylis_preamp_layout.png
 
-   The drawn preamplifier, 63 um by 65 um (4150 um2), with its input pair, loads, switches and 1.5 pF input capacitors mirrored about the vertical axis. It passes DRC in KLayout and Magic and LVS in Netgen.
+   The preamplifier, 63 um by 65 um (4150 um2), with its input pair, loads, switches and 1.5 pF input capacitors mirrored about the vertical axis.
 
-Only the preamplifier is drawn. The other blocks are simulated from their netlists, and the sequencer has been placed and routed on its own by the stock OpenROAD flow. The macro has no layout yet.
+.. figure:: sylis_stage2_layout.png
+
+   Stage 2, 82 um by 42 um (3421 um2): the tail mirror and the common-centroid pair at the bottom, the two loads side by side in a guard ring, the reset switches and 0.25 pF output capacitors mirrored at the top.
+
+.. figure:: sylis_latch_layout.png
+
+   The latch, 19 um by 38 um (729 um2): each matched pair in two rows that swap sides, the clock device on the axis, the kit inverters and NOR gates mirrored in the top row, and the links of each net's two risers below the cell.
+
+.. figure:: sylis_dac_layout.png
+
+   The threshold DAC, 75 um by 46 um (3405 um2): string and replica units interleaved in one row with end dummies, the two tap trees above and below it, the code buffers at the left, and the sink with its dummy at the bottom.

@@ -203,7 +203,7 @@ Latch
    Each half of the latch mirrors the other with the p and n sides exchanged. The input pair, the nmos cross-coupled pair and the pmos cross-coupled pair are each split over two rows that swap sides, so each pair has a common centroid, and the input pair has end dummies. The clock device sits on the axis. The precharge devices, the two kit inverters and the two kit NOR gates are mirrored about the axis, with kit tap cells at both ends of the logic row and on the axis. The netlist's tail has two fingers and the cross-coupled devices four, at the same total width. The extraction gives LCLK 0.983 and 0.959 fF to op and on, 0.321 and 0.320 fF to dp and dn, and 0.0309 fF to each input. The total capacitance of op and on is 25.63 and 25.62 fF, and of dp and dn 18.79 fF each.
 
 Latch offset at its inputs
-   ``make latch-alone`` drives the drawn latch as stage 2 does (37 kohm source resistors, 11 um output capacitors and reset pfets to VDD on AZ2_B, clocks from sylis_phase) and searches the input difference at which DEC turns. Its 30 samples at tt gave a mean of -0.31 mV and a sigma of 3.86 mV, and the same bench with no mismatch gives -1.1 mV against 0.01 mV on the schematic. Through A1*A2*s of about 68 that is about 0.17 mV at the comparator input at 3 sigma, which the latch row shows as -0.231 to 0.205 mV.
+   The latch-alone bench drives the drawn latch as stage 2 does (37 kohm source resistors, 11 um output capacitors and reset pfets to VDD on AZ2_B, clocks from sylis_phase) and searches the input difference at which DEC turns. ``make latch-alone`` runs it. Its 30 samples at tt, run on a scratch configuration with the same bench and sample count while the latch was drawn, gave a mean of -0.31 mV and a sigma of 3.86 mV, and the same bench with no mismatch gives -1.1 mV against 0.01 mV on the schematic. Through A1*A2*s of about 68 that is about 0.17 mV at the comparator input at 3 sigma, which the latch row shows as -0.231 to 0.205 mV.
 
 Latch riser links
    The first extraction gave -7.7 mV of systematic offset at the latch inputs. The four met4 links that join each net's left and right risers crossed the rows at different heights and picked up different neighbours (dn to op 2.39 fF against dp to on 2.00 fF). The links now run in their own zone below the cell, in the order op, dp, dn, on between two ground strips, with every riser carried through the whole zone. The offset fell to -1.1 mV, for about 5 fF more on op and on. The same move brought LCLK to dp and dn from 0.230 and 0.213 fF to equal.
@@ -254,6 +254,9 @@ Netlist fault of the DAC no longer simulated
 
 Plate loads of the DAC benches
    The model's DAC deck and the review DAC bench loaded each plate with an estimated 150 fF to ground, against 9.3 fF extracted on the preamplifier. Both now load the DAC with the extracted preamplifier, held in its compare phase. The model's DAC step moved from 0.99793 to 0.99869 mV and its trip error at tt stayed 0.0058 mV. The review bench's plate time constant at code 4 fell from 2.09 to 0.71 ns, and the time to settle within 0.1 mV from 9.5 to 4.7 ns (``signoff sim signoff/sylis.toml dac model --corner tt --samples 0``, before and after).
+
+Offset spread with the drawn latch
+   With all four cells drawn, the offset row at tt gives -0.383 to 0.265 mV (sigma 0.108 mV), against -0.154 to 0.202 mV (sigma 0.059 mV) with only the preamplifier drawn and -0.296 to 0.310 mV with the preamplifier and the latch drawn (``signoff sim ... offset --corner tt --samples 30`` on scratch copies of signoff/sylis.toml with fewer layout entries, 2026-12-24). The drawn latch therefore accounts for most of the wider spread. Its extraction adds about 17 fF to each of dp and dn and 24 fF to each of op and on over the schematic's estimates. A likely cause is that this extra load lets the regenerating pairs, whose fingers are 1 um wide, weigh more against the input pair, but the two have not been separated by a run. The row keeps 0.117 mV of margin, and no attempt has been made to narrow it.
 
 Main job on a fresh clone
    ``make`` on a fresh clone failed with "there is no file build/gds/sylis_preamp.gds", because the channel target built the sequencer but not the layout that signoff/sylis.toml simulates. The channel and signoff targets now depend on the layouts of every drawn cell, and ``.ci/run`` runs ``make`` on its clean checkout before ``make check``.

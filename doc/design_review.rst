@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, which are kept with that macro once it is built. Drawing stage 2, the latch and the DAC added cases 23 to 28. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,33 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - serious for the benches
      - reset_n is made by ``always_comb``, which runs after every process has started. The synthesised netlist is unchanged.
      - the reset test (logic_reset), which counts every output still unknown after reset, and the design notes.
+   * - 23
+     - Stage 2, the latch and the DAC were simulated from netlists with estimated wiring, so the extracted rows covered one analog block of six, and a clock line over one output of stage 2 or one node of the latch would go unseen.
+     - serious
+     - The three cells are drawn with the matching of the preamplifier: pairs in common centroid with end dummies, loads side by side, capacitors, switches and the latch's logic mirrored, and AZ2, AZ2_B and LCLK across both halves alike. Their netlists lost the estimated wiring, and every bench of the models configuration simulates the four drawn cells extracted.
+     - each cell's own configuration (DRC in KLayout and Magic, LVS, extraction and its locked row), the whole-chain rows of signoff/sylis.toml on the extractions, and the extracted couplings in the design notes. A planted layout fault for each cell is caught by its row.
+   * - 24
+     - The latch's row is referred to the comparator's input through A1*A2*s of about 68, so a latch slip of up to about 19 mV passes it.
+     - check
+     - The latch's own offset at its inputs is measured apart, and its layout fault is a slip large enough to show at the input (LCLK over one regenerating node, +23 mV at the latch).
+     - ``make latch-alone`` (30 samples at tt, recorded in the design notes) and the latch fault, caught with 0.026 mV to spare.
+   * - 25
+     - A DAC row on the resistor ratio would pass a string with one unit shorted, and LVS, which merges fingers, does not see a sink drawn with unequal fingers.
+     - serious
+     - The DAC row is the code error at 27 C, read on SNP minus VTH in the compare phase with the real bias and plates. The diode, the sink and its dummy share one diffusion with equal fingers.
+     - the DAC's own configuration, and its fault (the diode drawn as one 4 um finger), which moves the code error from 0.079 to 0.738 mV.
+   * - 26
+     - Once the DAC was simulated from its extraction, the planted circuit fault in the DAC's netlist no longer reached any bench of the models configuration.
+     - serious for the faults
+     - The circuit fault now wires CODE0 and CODE1 to the DAC in the wrong order in sylis_core, which stays a netlist.
+     - function_tt, which catches it.
+   * - 27
+     - ``make``, the main job, failed on a fresh clone, because it simulated the extracted preamplifier without building its layout.
+     - serious
+     - The channel and sign-off targets depend on every drawn cell's layout, and CI runs ``make`` on its clean checkout before ``make check``.
+     - ``.ci/run``.
+   * - 28
+     - Three more analog configurations, the preamplifier's row at every corner and four extracted cells in every bench pushed CI past its 30 minutes (31 minutes for ``make check`` alone).
+     - check
+     - The offset search, which the offset, stage 2 and latch rows share, starts after two auto-zero cycles instead of four and takes nine steps instead of eleven (8 uV of resolution). Rows, corners and samples are unchanged.
+     - the bench CPU record and the CI time in the design notes.

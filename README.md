@@ -89,13 +89,17 @@ The main job, the channel at the typical corner, builds the sequencer and runs t
 make
 ```
 
-The tests, first the Python tests of the project's own measurements, then the preamplifier's GDS from its script, then `signoff run` on each configuration in signoff/: sylis.toml (kind models: the whole channel with the extracted preamplifier, the model against the transistors, the sequencer's Icarus benches and its OpenROAD flow) and sylis_preamp.toml (kind analog: DRC, LVS, extraction and the residual offset of the drawn cell), side by side:
+The tests, first the Python tests of the project's own measurements, then the four drawn cells' GDS from their scripts, then `signoff run` on each configuration in signoff/, side by side:
+
+- sylis.toml (kind models): the whole channel with the four drawn cells extracted, the model against the transistors, the sequencer's Icarus benches and its OpenROAD flow.
+- sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml (kind analog): DRC, LVS, extraction, the cell's own row and its planted layout fault.
+- sylis_gnd.toml (kind models): the rows of the ground-return monitor, which is not built yet. They stand in signoff/pending, so this configuration ends SIGNOFF OPEN.
 
 ```
 make check
 ```
 
-`make layout` writes build/gds/sylis_preamp.gds, and `make doc/sylis_preamp_layout.png` redraws the layout picture from it with KLayout. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml, and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make layout` writes the GDS of sylis_preamp, sylis_stage2, sylis_latch and sylis_dac under build/gds/, and `make layout-plots` redraws their pictures in doc/ with KLayout. `make latch-alone` measures the drawn latch's own offset at its inputs. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml, and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages, runs the main job `make` and then calls `make check`.
 
 ## Documents
 
@@ -104,4 +108,4 @@ make check
 - doc/design_review.rst: the plan review's findings, their fixes and the runs that cover them.
 - doc/design_notes.rst: design failures with their cause and fix, and the open points.
 - doc/bench_cpu.rst: the CPU time of each bench in the last full run.
-- doc/sylis_preamp_layout.png: the drawn preamplifier, made from the GDS by layout/render.py.
+- doc/sylis_preamp_layout.png, doc/sylis_stage2_layout.png, doc/sylis_latch_layout.png and doc/sylis_dac_layout.png: the drawn cells, made from their GDS by layout/render.py.
