@@ -107,7 +107,7 @@ A PD pulse shorter than a clock period, a supply ramp with PD low, and a later l
 Characteristics
 ---------------
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from ``make signoff`` at commit f2ae423 on 2026-12-24. The preamplifier is simulated from its extracted layout (capacitance only) and every other block from its netlist with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
+The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from the clean-clone CI run of commit d73cf1b on 2026-12-24. The preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +121,13 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - Source
    * - Trip point at code 4, over 4 mV x T/300 K (10 samples)
      - 0.7 to 1.4
-     - 0.910 to 1.073
-     - 0.897 to 1.113
-     - 0.930 to 1.049
+     - 0.939 to 1.023
+     - 0.921 to 1.006
+     - 0.949 to 1.019
      - extracted
    * - Residual offset at code 0, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.167 to 0.207 mV
+     - -0.383 to 0.265 mV
      -
      -
      - extracted
@@ -135,7 +135,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - 100 ns
      - 83.1 ns
      - 81.1 ns
-     - 85.0 ns
+     - 83.0 ns
      - extracted
    * - Wake, PD falling to READY with a correct first decision
      - 5 us
@@ -145,7 +145,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - extracted
    * - Active supply current
      - 170 uA
-     - 108.2 uA
+     - 112.4 uA
      -
      -
      - extracted
@@ -153,13 +153,13 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - 5 uA
      -
      -
-     - 0.097 uA
+     - 0.098 uA
      - extracted
    * - Model trip point less transistor trip point, code 4
      - -0.3 to 0.3 mV
-     - -0.0001 mV
-     - 0.0272 mV
-     - 0.0048 mV
+     - -0.0003 mV
+     - -0.0218 mV
+     - -0.0071 mV
      - model and extracted
    * - Wrong flags, strap current to twice the code 4 threshold and back (10 samples)
      - 0
@@ -169,15 +169,15 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - extracted
    * - Worst trip point error, codes 0 to 7 at 27 C
      - 0.5 mV
-     - 0.021 mV
+     - 0.055 mV
      -
      -
      - extracted
    * - Phase margin, preamplifier in its auto-zero phase
      - 60 deg min.
-     - 109.3 deg
-     - 110.8 deg
-     - 108.4 deg
+     - 109.2 deg
+     - 110.7 deg
+     - 108.3 deg
      - extracted
    * - Reference start-up to within 2%
      - 2 us
@@ -187,10 +187,28 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - schematic (bias block)
    * - Residual offset of the drawn preamplifier alone, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.332 to 0.299 mV
+     - -0.340 to 0.307 mV
+     - -0.436 to 0.399 mV
+     - -0.362 to 0.337 mV
+     - preamplifier extracted, other blocks schematic
+   * - Residual offset with the drawn stage 2, mean -/+ 3 sigma (30 samples)
+     - -0.5 to 0.5 mV
+     - -0.257 to 0.200 mV
      -
      -
-     - extracted
+     - stage 2 extracted, other blocks schematic
+   * - Residual offset with the drawn latch, mean -/+ 3 sigma (30 samples)
+     - -0.5 to 0.5 mV
+     - -0.229 to 0.213 mV
+     -
+     -
+     - latch extracted, other blocks schematic
+   * - Worst distance of SNP - VTH from code x 1 mV, codes 0 to 7, drawn DAC
+     - 0.5 mV
+     - 0.079 mV
+     -
+     -
+     - DAC extracted, other blocks schematic
    * - False trips, code 1, zero strap current, 50 mV of 10 MHz common ripple (stretch)
      - 0
      - 0
@@ -200,8 +218,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
    * - Input noise, rms (stretch)
      - 150 uV
      - 112.8 uV
-     - 96.1 uV
-     - 135.9 uV
+     - 96.0 uV
+     - 135.8 uV
      - estimate from .noise and sampled kT/C, extracted
    * - Sequencer self-checking bench, failed checks
      - 0
@@ -235,7 +253,7 @@ The macro's own supply rows, a supply ramp with PD low to the final supply and o
 Curves
 ------
 
-The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the values and run logs of the sign-off run above, and from the records of ``make sweep`` and ``make supply`` at the same commit. The code bench and the supply benches at corners other than their rows' own are records, not rows.
+The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the values and run logs of ``make signoff`` at commit f2ae423, when only the preamplifier was drawn, and from the records of ``make sweep`` and ``make supply`` at that commit. They have not been redrawn with the four drawn cells, so their values differ from the table above by as much as the table differs from that run (the code 4 trip point by up to 0.09 of its ratio). The code bench and the supply benches at corners other than their rows' own are records, not rows.
 
 .. figure:: datasheet_threshold.png
 

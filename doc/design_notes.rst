@@ -144,7 +144,7 @@ Layout fault
 Drawn stage 2, latch and DAC
 ----------------------------
 
-Stage 2, the latch and the threshold DAC are drawn by ``layout/sylis_stage2.py``, ``layout/sylis_latch.py`` and ``layout/sylis_dac.py``. The four layout scripts import their boxes, cuts, contact rows, finger rows, via stacks, MIM and poly resistor shapes from ``layout/draw.py``, and the preamplifier and stage 2 take their common tail mirror rows from ``layout/amplifier.py``. The kit's standard cells in the latch and the DAC are placed as references to the kit's own GDS, which the script reads at build time. Each cell passes DRC in KLayout and Magic and LVS in its own configuration, and signoff/sylis.toml simulates all four drawn cells from their extractions (capacitance only). The figures below come from ``make check`` at commit 66b768c on 2026-12-24 unless a paragraph names another run.
+Stage 2, the latch and the threshold DAC are drawn by ``layout/sylis_stage2.py``, ``layout/sylis_latch.py`` and ``layout/sylis_dac.py``. The four layout scripts import their boxes, cuts, contact rows, finger rows, via stacks, MIM and poly resistor shapes from ``layout/draw.py``, and the preamplifier and stage 2 take their common tail mirror rows from ``layout/amplifier.py``. The kit's standard cells in the latch and the DAC are placed as references to the kit's own GDS, which the script reads at build time. Each cell passes DRC in KLayout and Magic and LVS in its own configuration, and signoff/sylis.toml simulates all four drawn cells from their extractions (capacitance only). The row figures below come from the clean-clone CI run of commit d73cf1b on 2026-12-24, and the couplings from ``signoff extract`` on the same drawings. A paragraph that quotes another run names it.
 
 .. list-table::
    :header-rows: 1
@@ -156,11 +156,11 @@ Stage 2, the latch and the threshold DAC are drawn by ``layout/sylis_stage2.py``
    * - sylis_stage2
      - 82.4 x 41.5
      - 100
-     - -0.264 to 0.204 mV
+     - -0.257 to 0.200 mV
    * - sylis_latch
      - 19.1 x 38.2
-     -
-     - -0.231 to 0.205 mV
+     - 89
+     - -0.229 to 0.213 mV
    * - sylis_dac
      - 74.7 x 45.6
      - 266
@@ -197,19 +197,19 @@ Guard ring contacts off the grid
    The side contact columns of the stage 2 guard ring were centred on half a grid step, so each snapped contact left 0.185 um gaps (ct.2 and mcon.2). The ring's top now sits 0.705 um above the last load row instead of 0.7 um.
 
 Stage 2 layout fault
-   A bench run at tt with no mismatch and a capacitor from AZ2_B to one latch input gave -0.028, -0.190, -0.500 and -0.943 mV of residual offset for 0, 1, 3 and 6 fF, about -0.155 mV per fF, so the row sees about 1.6 fF of unequal AZ2_B coupling and not a few tenths of a fF. The planted fault brings AZ2_B down from above on a met5 strap across the OUTP capacitor only. DRC and LVS still pass, AZ2_B then couples 3.00 fF to OUTP against 0.077 fF to OUTN, and the row moves to -0.746 to -0.253 mV.
+   A bench run at tt with no mismatch and a capacitor from AZ2_B to one latch input gave -0.028, -0.190, -0.500 and -0.943 mV of residual offset for 0, 1, 3 and 6 fF, about -0.155 mV per fF, so the row sees about 1.6 fF of unequal AZ2_B coupling and not a few tenths of a fF. The planted fault brings AZ2_B down from above on a met5 strap across the OUTP capacitor only. DRC and LVS still pass, AZ2_B then couples 3.00 fF to OUTP against 0.077 fF to OUTN, and the row moves to -0.746 to -0.248 mV.
 
 Latch
    Each half of the latch mirrors the other with the p and n sides exchanged. The input pair, the nmos cross-coupled pair and the pmos cross-coupled pair are each split over two rows that swap sides, so each pair has a common centroid, and the input pair has end dummies. The clock device sits on the axis. The precharge devices, the two kit inverters and the two kit NOR gates are mirrored about the axis, with kit tap cells at both ends of the logic row and on the axis. The netlist's tail has two fingers and the cross-coupled devices four, at the same total width. The extraction gives LCLK 0.983 and 0.959 fF to op and on, 0.321 and 0.320 fF to dp and dn, and 0.0309 fF to each input. The total capacitance of op and on is 25.63 and 25.62 fF, and of dp and dn 18.79 fF each.
 
 Latch offset at its inputs
-   The latch-alone bench drives the drawn latch as stage 2 does (37 kohm source resistors, 11 um output capacitors and reset pfets to VDD on AZ2_B, clocks from sylis_phase) and searches the input difference at which DEC turns. ``make latch-alone`` runs it. Its 30 samples at tt, run on a scratch configuration with the same bench and sample count while the latch was drawn, gave a mean of -0.31 mV and a sigma of 3.86 mV, and the same bench with no mismatch gives -1.1 mV against 0.01 mV on the schematic. Through A1*A2*s of about 68 that is about 0.17 mV at the comparator input at 3 sigma, which the latch row shows as -0.231 to 0.205 mV.
+   The latch-alone bench drives the drawn latch as stage 2 does (37 kohm source resistors, 11 um output capacitors and reset pfets to VDD on AZ2_B, clocks from sylis_phase) and searches the input difference at which DEC turns. ``make latch-alone`` runs it. Its 30 samples at tt, run on a scratch configuration with the same bench and sample count while the latch was drawn, gave a mean of -0.31 mV and a sigma of 3.86 mV, and the same bench with no mismatch gives -1.1 mV against 0.01 mV on the schematic. Through A1*A2*s of about 68 that is about 0.17 mV at the comparator input at 3 sigma, which the latch row shows as -0.229 to 0.213 mV.
 
 Latch riser links
    The first extraction gave -7.7 mV of systematic offset at the latch inputs. The four met4 links that join each net's left and right risers crossed the rows at different heights and picked up different neighbours (dn to op 2.39 fF against dp to on 2.00 fF). The links now run in their own zone below the cell, in the order op, dp, dn, on between two ground strips, with every riser carried through the whole zone. The offset fell to -1.1 mV, for about 5 fF more on op and on. The same move brought LCLK to dp and dn from 0.230 and 0.213 fF to equal.
 
 Latch layout fault
-   At the latch, LCLK coupling onto op costs about 33 mV per fF, a plain load on op about 8.6 mV per fF and on dp about 6.3 mV per fF. The planted fault widens the left LCLK riser to 0.6 um on met4 over the op riser for about 26 um. DRC and LVS still pass, LCLK gains 1.16 fF to op, and the latch's own offset at tt moves from -1.1 to +22.0 mV. The row moves to 0.087 to 0.526 mV, so the fault is caught with only 0.026 mV to spare. A 0.3 um riser gave +19.6 mV at the latch and would not be seen, which is what a row referred to the comparator's input allows.
+   At the latch, LCLK coupling onto op costs about 33 mV per fF, a plain load on op about 8.6 mV per fF and on dp about 6.3 mV per fF. The planted fault widens the left LCLK riser to 0.6 um on met4 over the op riser for about 26 um. DRC and LVS still pass, LCLK gains 1.16 fF to op, and the latch's own offset at tt moves from -1.1 to +22.0 mV. The row moves to 0.094 to 0.526 mV, so the fault is caught with only 0.026 mV to spare. A 0.3 um riser gave +19.6 mV at the latch and would not be seen, which is what a row referred to the comparator's input allows.
 
 DAC
    The seven string units and their seven replica units are interleaved in one row of res_high_po units (w 1.41 um, l 3.14 um, current along y), with a dummy unit at each end. The replica half is the string half turned over and moved one column, so the two tap trees are mirror images offset by one unit, and each tree's wiring to its own units is identical. The diode, the sink and the sink's dummy share one diffusion with dummies at the ends, each as two fingers of 2 um (the netlist now gives nf=2 at the same W and L), so every drain sits between two sources. The code buffers are kit inverters placed beside the array. R_REF in sylis_bias is to be drawn with its current in the same direction as the units. The extracted couplings of the buffered code lines to the string side and the replica side agree within 0.007 fF, and the code pins themselves couple to neither side. CODE0's buffered lines couple 0.063 to 0.065 fF to each odd or even tap, and code2_b and code2_t 0.053 and 0.056 fF to both VTH and SNP.
@@ -514,6 +514,8 @@ CI time
    The trip ratio moves by 0.3% and 0.4%, against a row from 0.7 to 1.4 met at 0.896 to 1.113, and 1 ns gives the same trip ratio as 0.5 ns to four digits. Tried and not kept: a 0.5 ns step in the offset bench (already at trtol 7) moved two of four samples at tt by +10 and -14 uV, against a sigma of 49 uV, for less than half the CPU time (22 against 50 s), so the offset bench keeps its 0.1 ns. The gate-level ramp bench keeps its 0.5 ns, because its counter flops race at 1 ns. The search steps, the search windows and the ramp of the function row are unchanged.
 
    With a 0.5 ns step in the macro benches, the clean-clone ``.ci/run`` of commit 644df82 on the idle machine took 1938 s (32.3 minutes): 1556 s for the spec check (11046 CPU s, of which trip 4537, ramp 2804 and offset 1628), 174 s for the planted DAC fault and about 3 minutes for the preamplifier's configuration, one after the other. Two further changes followed. The macro benches take steps of up to 1 ns (76 against 95 CPU s a trip run at tt in the runs above), and ``make signoff`` runs the two configurations side by side, so that the planted faults and the preamplifier's configuration overlap the last long runs of the spec check. With both, and with the model, logic and flow benches added, ``make signoff`` at commit f2ae423 on the idle machine took 795 s, of which the spec check took 689 s (4730 CPU s, of which trip 2040 and ramp 1474) and the three planted faults 104 s (doc/bench_cpu.rst). The clean-clone ``.ci/run`` of commit 6801a37 on the idle machine took 959 s (16.0 minutes), with 824 s for the spec check (5569 CPU s) and 127 s for the planted faults, and the preamplifier's configuration beside it. It gave the same values for every row as the run above.
+
+   With stage 2, the latch and the DAC drawn, their three configurations added, the preamplifier's row at every corner and the main job in CI, ``make check`` at commit 66b768c took 31.3 minutes on its own (13080 CPU s of user time), and the clean-clone ``.ci/run`` of commit 4914b7c, with the offset search already shortened, took 30.3 minutes. In both runs the spec check of signoff/sylis.toml was the last to end, with its six ramp runs alone on the machine for the last 5 minutes and the two code bench faults after them. Each stage 2 and latch row runs 30 offset searches for its spec check and 30 more for its planted fault, so the offset search was shortened first. It now starts after two auto-zero cycles instead of four and takes nine steps instead of eleven, 8 uV of resolution. With 30 samples at tt, the offset row moved from -0.385 to 0.262 mV to -0.383 to 0.265 mV and the stage 2 row from -0.264 to 0.204 mV to -0.257 to 0.200 mV, for about 70% of the simulated time. The code bench searches each code in seven steps instead of nine (16 uV), and ``.ci/run`` runs the main job beside ``make check`` once the sequencer and the layouts are built. The clean-clone ``.ci/run`` of commit d73cf1b then took 26.4 minutes (11095 CPU s of user time), with 1469 s for the spec check of signoff/sylis.toml and 106 s for its planted faults. The rows, corners and samples are unchanged. The run order of signoff follows the locked rows, so the project's own ramp rows cannot be started earlier.
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.

@@ -50,34 +50,37 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 
 ## Results
 
-The figures are from `make signoff` at commit f2ae423 on 2026-12-24. The clean-clone `.ci/run` of commit 6801a37, which since then changes only documents, the curves, a comment in the ramp bench and the pending list, gave the same values for every row and took 16 minutes on eight cores. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught) and `signoff run signoff/sylis_preamp.toml` ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the residual offset row and the planted layout fault). In the models configuration the preamplifier is simulated from its extracted layout (capacitance only) and the other blocks from their netlists, with estimated junction areas and wire loads. Rows whose bench holds the preamplifier are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
+The figures are from the clean-clone `.ci/run` of commit d73cf1b on 2026-12-24, which took 26.4 minutes on eight cores with an empty HOME. The commits after it change only documents. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's row and its planted layout fault). sylis_gnd.toml ended SIGNOFF OPEN, since the ground-return monitor is not built yet and all its rows stand in signoff/pending. In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.897 to 1.113 | tt, ss_cold, ff_hot, 10 samples each | extracted preamplifier |
-| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.17 to 0.21 mV | tt, 30 samples | extracted preamplifier |
-| latency | at most 100 ns | 85.0 ns | tt, ss_cold, ff_hot | extracted preamplifier |
-| wake | at most 5 us | 3.70 us | tt, ss_cold, ff_hot | extracted preamplifier |
-| active_current | at most 170 uA | 108.2 uA | tt | extracted preamplifier |
-| powerdown_current | at most 5 uA | 0.097 uA | ff_hot | extracted preamplifier, sequencer as kit cells |
-| model_trip | within 0.3 mV | -0.0001 to 0.027 mV | tt, ss_cold, ff_hot | model against extracted preamplifier |
-| function | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 10 samples each | extracted preamplifier |
-| function_tt | at most 0.5 mV | 0.021 mV | tt | extracted preamplifier |
-| stability | at least 60 deg | 108.4 deg | tt, ss_cold, ff_hot | extracted preamplifier |
+| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.921 to 1.023 | tt, ss_cold, ff_hot, 10 samples each | extracted |
+| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.38 to 0.27 mV | tt, 30 samples | extracted |
+| latency | at most 100 ns | 83.1 ns | tt, ss_cold, ff_hot | extracted |
+| wake | at most 5 us | 3.70 us | tt, ss_cold, ff_hot | extracted |
+| active_current | at most 170 uA | 112.4 uA | tt | extracted |
+| powerdown_current | at most 5 uA | 0.098 uA | ff_hot | extracted, sequencer as kit cells |
+| model_trip | within 0.3 mV | -0.022 to -0.0003 mV | tt, ss_cold, ff_hot | model against extracted |
+| function | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 10 samples each | extracted |
+| function_tt | at most 0.5 mV | 0.055 mV | tt | extracted |
+| stability | at least 60 deg | 108.3 deg | tt, ss_cold, ff_hot | extracted |
 | startup | at most 2 us | 0.75 us | tt, ss_cold, ff_hot | schematic (bias block) |
 | logic_bench | 0 failed checks | 0 of 21233 | tt | RTL sequencer and channel model in Icarus |
 | logic_reset | 0 unknown outputs | 0 (8704 checks) | tt | RTL sequencer in Icarus |
 | flow_setup | at least 0 ns | 1.414 ns | slow and fast Liberty, 5% derate | routed by the stock OpenROAD flow |
 | flow_hold | at least 0 ns | 0.169 ns | slow and fast Liberty, 5% derate | routed by the stock OpenROAD flow |
 | flow_violations | 0 | 0 | | routed by the stock OpenROAD flow |
-| preamp_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.33 to 0.30 mV | tt, 30 samples | drawn preamplifier, extracted |
-| no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | extracted preamplifier |
-| input_noise (stretch) | at most 150 uV | 135.9 uV | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C, extracted preamplifier |
-| ramp_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, ramped and held | extracted preamplifier, sequencer as kit cells |
-| ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1.2 V in 1 us, then 0.15 V/us | extracted preamplifier, sequencer as kit cells |
-| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.503, 1.499 and 1.511 V | extracted preamplifier, sequencer as kit cells |
+| preamp_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.44 to 0.40 mV | tt, ss_cold, ff_hot, 30 samples each | drawn preamplifier extracted, other blocks schematic |
+| stage2_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.26 to 0.20 mV | tt, 30 samples | drawn stage 2 extracted, other blocks schematic |
+| latch_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.23 to 0.21 mV | tt, 30 samples | drawn latch extracted, other blocks schematic |
+| dac_code_error | at most 0.5 mV | 0.079 mV | tt | drawn DAC extracted, other blocks schematic |
+| no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | extracted |
+| input_noise (stretch) | at most 150 uV | 135.8 uV | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C, extracted |
+| ramp_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, ramped and held | extracted, sequencer as kit cells |
+| ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1.2 V in 1 us, then 0.15 V/us | extracted, sequencer as kit cells |
+| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.503, 1.499 and 1.511 V | extracted, sequencer as kit cells |
 
-The three ramp rows are the project's own. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector, so it rises at 1.44 to 1.54 V at every corner and crossing. The locked preamp_residual_offset row runs its 30 samples at the typical corner. The same bench with 30 samples at ss_cold and ff_hot, outside CI, gave -0.46 to 0.41 mV (design notes). The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built.
+The three ramp rows are the project's own. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector, so it rises at 1.44 to 1.54 V at every corner and crossing. The rows of the drawn cells' own configurations simulate that cell from its extraction and the other blocks from their netlists. The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built.
 
 ## Setting up and running
 
