@@ -27,8 +27,10 @@ rc2_7 code_high c2_7 10k
 xdac_7 pad 0 pd pad core c0_7 c1_7 c2_7 dac_7 vth_7 snp_7 sylis_dac
 
 * each dac drives its own preamplifier, auto-zeroed until 2 us, then sense off and compare on
-vaz1 az1 0 pwl(0 {vdd} 1.999u {vdd} 1.9995u 0)
-vaz1_b az1_b 0 pwl(0 0 1.999u 0 1.9995u {vdd})
+vaz1 az1_src 0 pwl(0 {vdd} 1.999u {vdd} 1.9995u 0)
+raz1 az1_src az1 1k
+vaz1_b az1_b_src 0 pwl(0 0 1.999u 0 1.9995u {vdd})
+raz1_b az1_b_src az1_b 1k
 vsense_g sense_src 0 pwl(0 0 2u 0 2.0005u {vdd})
 rsense_g sense_src sense_g 1k
 vcmp_g cmp_src 0 pwl(0 {vdd} 2.002u {vdd} 2.0025u 0)
