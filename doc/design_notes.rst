@@ -253,7 +253,7 @@ Netlist fault of the DAC no longer simulated
    The planted circuit fault of the models configuration swapped code0_t and code0_b on the DAC's tap tree in its netlist. Once signoff/sylis.toml simulated the DAC from its extraction, the patched netlist no longer reached any bench, and a run of that fault alone reported that no item of function_tt went from pass to fail. The circuit fault now wires CODE0 and CODE1 to the DAC in the wrong order in sylis_core, which stays a netlist, and function_tt catches it.
 
 Plate loads of the DAC benches
-   The model's DAC deck and the review DAC bench loaded each plate with an estimated 150 fF to ground, against 9.3 fF extracted on the preamplifier. Both now load the DAC with the extracted preamplifier, held in its compare phase. The model's DAC step moved from 0.99793 to 0.99869 mV and its trip error at tt stayed 0.0058 mV. The model figures come from ``signoff sim signoff/sylis.toml model --corner tt --samples 0`` before and after the change. The review bench's plate time constant at code 4 fell from 2.09 to 0.78 ns, and the time to settle within 0.1 mV from 9.5 to 5.0 ns (``signoff sim signoff/sylis.toml dac --corner tt --samples 0`` at commit 3cb7d38 and after the change, with the preamplifier's AZ1 lines driven through 1 kohm).
+   The model's DAC deck and the review DAC bench loaded each plate with an estimated 150 fF to ground, against 9.3 fF extracted on the preamplifier. Both now load the DAC with the extracted preamplifier, held in its compare phase. The model's DAC step moved from 0.99793 to 0.99869 mV and its trip error at tt stayed 0.0058 mV. The model figures come from ``signoff sim signoff/sylis.toml model --corner tt --samples 0`` before and after the change. The review bench's plate time constant at code 4 fell from 2.09 to 0.78 ns, and the time to settle within 0.1 mV from 9.5 to 5.0 ns (``signoff sim signoff/sylis.toml dac --corner tt --samples 0``, before the change with the DAC netlist already stripped of its wire estimates, and after it with the preamplifier's AZ1 lines driven through 1 kohm).
 
 Offset spread with the drawn latch
    With all four cells drawn, the offset row at tt gives -0.383 to 0.265 mV (sigma 0.108 mV), against -0.154 to 0.202 mV (sigma 0.059 mV) with only the preamplifier drawn and -0.296 to 0.310 mV with the preamplifier and the latch drawn (``signoff sim ... offset --corner tt --samples 30`` on scratch copies of signoff/sylis.toml with fewer layout entries, 2026-12-24). The drawn latch therefore accounts for most of the wider spread. Its extraction adds about 17 fF to each of dp and dn and 24 fF to each of op and on over the schematic's estimates. A likely cause is that this extra load lets the regenerating pairs, whose fingers are 1 um wide, weigh more against the input pair, but the two have not been separated by a run. The row keeps 0.117 mV of margin, and no attempt has been made to narrow it.
