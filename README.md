@@ -50,7 +50,7 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 
 ## Results
 
-The figures are from the clean-clone `.ci/run` of commit d73cf1b on 2026-12-24, which took 26.4 minutes on eight cores with an empty HOME. The commits after it change only documents. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's row and its planted layout fault). sylis_gnd.toml ended SIGNOFF OPEN, since the ground-return monitor is not built yet and all its rows stand in signoff/pending. In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
+The figures are from the clean-clone `.ci/run` of commit d73cf1b on 2026-12-24, which took 26.4 minutes on eight cores with an empty HOME. The commits after it change only documents and the review DAC bench, which CI does not run. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's row and its planted layout fault). sylis_gnd.toml ended SIGNOFF OPEN, since the ground-return monitor is not built yet and all its rows stand in signoff/pending. In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
