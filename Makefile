@@ -1,7 +1,11 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 comma := ,
-CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
+# every configuration, the longest first
+CONFIG_ORDER := sylis sylis_preamp sylis_stage2 sylis_latch sylis_dac sylis_gnd
+CONFIGS := $(CONFIG_ORDER:%=signoff/%.toml) \
+	$(filter-out $(CONFIG_ORDER:%=signoff/%.toml) signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
 
 .PHONY: all channel check test signoff sizing tables clean
 
@@ -17,21 +21,18 @@ channel: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, so that one's planted faults and last long runs
-# overlap the other's work; each log is printed whole once both have ended
+# one configuration at a time with a worker per core, so that no more simulations run at once
+# than there are cores; a failed one is shown and the rest still run
 signoff: rtl
 	@mkdir -p build/logs
-	@pids=""; \
+	@failed=0; \
 	for config in $(CONFIGS); do \
 	  log=build/logs/$$(basename $$config .toml).log; \
-	  echo "signoff run $$config, log in $$log"; \
-	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	failed=0; \
-	for pid in $$pids; do wait $$pid || failed=1; done; \
-	for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  cat build/logs/$$(basename $$config .toml).log; \
+	  echo "signoff run -j $(JOBS) $$config"; \
+	  start=$$SECONDS; \
+	  signoff run -j $(JOBS) $$config > $$log 2>&1 || failed=1; \
+	  cat $$log; \
+	  echo "$$config took $$((SECONDS - start)) s"; \
 	done; \
 	exit $$failed
 

@@ -18,7 +18,8 @@ let period = 50n
 
 let tnext = 25n + 4*period + 10n
 stop when time > $&tnext
-tran 0.1n 5u
+* steps of at most 0.5 ns; without a maximum ngspice steps at tstep, 0.1 ns, throughout
+tran 0.1n 5u 0 0.5n
 let vdd = v(supply)[0]
 let half = 0.5*vdd
 

@@ -20,7 +20,8 @@ let period = 50n
 * code 0 is read 1 ns before the fourth decision, every later code three cycles after it is set
 let tread = 25n + 4*period - 1n
 stop when time > $&tread
-tran 0.1n 2u
+* steps of at most 0.5 ns; without a maximum ngspice steps at tstep, 0.1 ns, throughout
+tran 0.1n 2u 0 0.5n
 let vdd = v(supply)[0]
 
 let worst = 0

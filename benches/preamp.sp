@@ -21,7 +21,8 @@ let period = 50n
 let t_rise = 25n + 2*period
 let tnext = t_rise + period + 3n
 stop when time > $&tnext
-tran 0.1n 400n
+* steps of at most 0.25 ns; without a maximum ngspice steps at tstep, 0.1 ns, throughout
+tran 0.1n 400n 0 0.25n
 
 * then 2 mV on the strap from just after the next decision
 alter vctl dc = 2m

@@ -15,9 +15,11 @@ let tstop = 12u
 .endc
 .include $ROOT/benches/lib/wake.inc
 .control
-let lo = 0
-let hi = 3*thr
-let steps = 11
+* 0.4 to 1.9 times the nominal threshold in ten steps, the resolution of zero to three times it
+* in eleven; a trip point outside fails the row either way
+let lo = 0.4*thr
+let hi = 1.9*thr
+let steps = 10
 .endc
 .include $ROOT/benches/lib/search.inc
 .control
@@ -30,13 +32,13 @@ else
   echo "no flag in the search range, trip ratio not printed"
 end
 
-* ramp to twice the threshold and back, one decision a cycle
+* up to twice the threshold and back, one decision a cycle, each outside 0.7 to 1.4 of it
+compose ramp values 0.3 0.65 1.45 1.75 2 1.75 1.45 0.65 0.3
 let wrong = 0
 let step = 0
-let target = 0.2*thr
-let current = target/rstrap
+let current = ramp[0]*thr/rstrap
 alter vctl dc = $&current
-while step < 20
+while step < length(ramp)
   let tnext = tnext + period
   delete all
   stop when time > $&tnext
@@ -60,13 +62,10 @@ while step < 20
   end
   echo "ramp step $&step drop $&dropmv mV flag $&bit"
   let step = step + 1
-  if step < 10
-    let target = 0.2*thr*(step + 1)
-  else
-    let target = 0.2*thr*(20 - step) - 0.1*thr
+  if step < length(ramp)
+    let current = ramp[step]*thr/rstrap
+    alter vctl dc = $&current
   end
-  let current = target/rstrap
-  alter vctl dc = $&current
 end
 echo "wrong_decisions = $&wrong"
 let mark_us = time[length(time)-1]*1e6

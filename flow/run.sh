@@ -14,9 +14,9 @@ mkdir -p "$work"
 sed 's/^threads(4)$/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/sky130hd.lydrc"
 grep -q '^threads(1)$' "$work/sky130hd.lydrc" || { echo "DRC deck has no threads line to set" >&2; exit 1; }
 
-# two cores, since CI shares the machine with the simulations
+# one thread, since signoff keeps a simulation on every other core
 if ! make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 \
     KLAYOUT_DRC_FILE="$work/sky130hd.lydrc" finish drc > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   echo "flow failed, log in $work/flow.log" >&2

@@ -6,6 +6,8 @@ let period = 50n
 * two cycles of auto-zero before the search
 let tnext = 25n + 2*period + 10n
 stop when time > $&tnext
+* tstep also caps every step at 0.1 ns, and is kept: with 0.5 ns single samples moved by up to
+* 65 uV at ss_cold
 tran 0.1n 1.2u
 let vdd = v(supply)[0]
 let half = 0.5*vdd
