@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, which are kept with that macro once it is built. Drawing stage 2, the latch and the DAC added cases 23 to 28. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, which are kept with that macro once it is built. Drawing stage 2, the latch and the DAC added cases 23 to 28. The review of the plan for the offset at every corner and for CI on two cores holds cases 29 to 32, of which case 32 is below. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -101,17 +101,17 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - Stage 2, the latch and the DAC were simulated from netlists with estimated wiring, so the extracted rows covered one analog block of six, and a clock line over one output of stage 2 or one node of the latch would go unseen.
      - serious
      - The three cells are drawn with the matching of the preamplifier: pairs in common centroid with end dummies, loads side by side, capacitors, switches and the latch's logic mirrored, and AZ2, AZ2_B and LCLK across both halves alike. Their netlists lost the estimated wiring, and every bench of the models configuration simulates the four drawn cells extracted.
-     - each cell's own configuration (DRC in KLayout and Magic, LVS, extraction and its locked row), the whole-chain rows of signoff/sylis.toml on the extractions, and the extracted couplings in the design notes. A planted layout fault for each cell is caught by its row.
+     - each cell's own configuration (DRC in KLayout and Magic, LVS, extraction and its locked row), the whole-chain rows of signoff/sylis.toml on the extractions, and the extracted couplings in the design notes. A planted layout fault for each cell is caught by a row of its configuration.
    * - 24
      - The latch's row is referred to the comparator's input through A1*A2*s of about 68, so a latch slip of up to about 19 mV passes it.
      - check
      - The latch's own offset at its inputs is measured apart, and its layout fault is a slip large enough to show at the input (LCLK over one regenerating node, +23 mV at the latch).
-     - ``make latch-alone`` (30 samples at tt, recorded in the design notes) and the latch fault, caught with 0.026 mV to spare.
+     - ``make latch-alone`` (30 samples at tt, recorded in the design notes) and the latch fault, which moves the chain's offset without mismatch to 0.29 to 0.34 mV at the three corners against the 0.1 mV bound of the latch's own no-mismatch row.
    * - 25
      - A DAC row on the resistor ratio would pass a string with one unit shorted, and LVS, which merges fingers, does not see a sink drawn with unequal fingers.
      - serious
      - The DAC row is the code error at 27 C, read on SNP minus VTH in the compare phase with the real bias and plates. The diode, the sink and its dummy share one diffusion with equal fingers.
-     - the DAC's own configuration, and its fault (the diode drawn as one 4 um finger), which moves the code error from 0.079 to 0.738 mV.
+     - the DAC's own configuration, and its fault (the diode drawn as one 4 um finger), which moves the code error from 0.078 to 0.737 mV.
    * - 26
      - Once the DAC was simulated from its extraction, the planted circuit fault in the DAC's netlist no longer reached any bench of the models configuration.
      - serious for the faults
@@ -127,3 +127,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - check
      - The offset search, which the offset, stage 2 and latch rows share, starts after two auto-zero cycles instead of four and takes nine steps instead of eleven (8 uV of resolution). Rows, corners and samples are unchanged.
      - the bench CPU record and the CI time in the design notes.
+   * - 32
+     - A clean-clone CI with the offset rows at every corner used 314 CPU-minutes in 44.1 minutes on eight cores, more than two and a half hours on a machine of two cores against CI's 120 minutes. Six configurations ran at once with a worker per core each, and every layout fault reran its row's 30 or 90 mismatch samples.
+     - serious
+     - ``make signoff`` runs one configuration at a time with a worker per core, the longest first, and the flow's OpenROAD on one thread. The layout faults of the preamplifier, stage 2 and the latch aim at the project's own rows of the same bench without mismatch at each corner, bounded at 0.1 mV. The trip search covers 0.4 to 1.9 times the threshold in ten steps, the function ramp takes nine decisions, and the benches that took 0.1 ns steps throughout have a step cap chosen by a run before and after. Rows, corners and samples are unchanged.
+     - the elapsed and CPU time that ``.ci/run`` prints at its end, within 200 CPU-minutes, and doc/bench_cpu.rst.

@@ -4,11 +4,11 @@ let period = 50n
 let tnext = 2u + 3n
 stop when time > $&tnext
 * the co-simulated sequencer makes ngspice cut trtol to 1; xtrtol = 7 keeps its default, the
-* one the core benches run with, and steps of at most 1 ns (edges are breakpoints). Against
-* trtol 1 and 0.1 ns this moved the trip ratio at tt by -0.003 and +0.004 at a fifth of the
-* CPU time (design notes, CI time)
+* one the core benches run with. Steps are at most 2 ns, since the clock, PD and strap-current
+* edges are breakpoints; against 1 ns the trip ratio at tt kept all five digits and the latency
+* moved by 0.07 ns (design notes, CI time and CI on two cores)
 set xtrtol=7
-tran 0.1n $&tstop 0 1n
+tran 0.1n $&tstop 0 2n
 let vdd = v(supply)[0]
 let half = 0.5*vdd
 let mark_us = time[length(time)-1]*1e6

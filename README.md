@@ -92,17 +92,17 @@ The main job, the channel at the typical corner, builds the sequencer and runs t
 make
 ```
 
-The tests, first the Python tests of the project's own measurements, then the four drawn cells' GDS from their scripts, then `signoff run` on each configuration in signoff/, side by side:
+The tests, first the Python tests of the project's own measurements, then the four drawn cells' GDS from their scripts, then `signoff run` on each configuration in signoff/, one at a time and the longest first, each with a worker per core, so that no more simulations run at once than there are cores:
 
 - sylis.toml (kind models): the whole channel with the four drawn cells extracted, the model against the transistors, the sequencer's Icarus benches and its OpenROAD flow.
-- sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml (kind analog): DRC, LVS, extraction, the cell's own row and its planted layout fault.
+- sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml (kind analog): DRC, LVS, extraction, the cell's own row and its planted layout fault. The fault of the preamplifier, stage 2 and the latch is judged on the project's own row of the same bench without mismatch at each corner, which holds the cell to the systematic part of the offset budget (0.1 mV).
 - sylis_gnd.toml (kind models): the rows of the ground-return monitor, which is not built yet. They stand in signoff/pending, so this configuration ends SIGNOFF OPEN.
 
 ```
 make check
 ```
 
-`make layout` writes the GDS of sylis_preamp, sylis_stage2, sylis_latch and sylis_dac under build/gds/, and `make layout-plots` redraws their pictures in doc/ with KLayout. `make latch-alone` measures the drawn latch's own offset at its inputs. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml, and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages, runs the main job `make` and then calls `make check`.
+`make layout` writes the GDS of sylis_preamp, sylis_stage2, sylis_latch and sylis_dac under build/gds/, and `make layout-plots` redraws their pictures in doc/ with KLayout. `make latch-alone` measures the drawn latch's own offset at its inputs. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml, and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages, runs the main job `make` and then calls `make check`, and prints its elapsed time and the CPU time of all its processes at its end. The whole run must stay within 200 CPU-minutes, so that it ends within CI's 120 minutes on a machine of two cores.
 
 ## Documents
 
@@ -110,5 +110,5 @@ make check
 - doc/model_sweeps.rst: the model's parameters, sweeps and its agreement with the code bench.
 - doc/design_review.rst: the plan review's findings, their fixes and the runs that cover them.
 - doc/design_notes.rst: design failures with their cause and fix, and the open points.
-- doc/bench_cpu.rst: the CPU time of each bench in the last full run.
+- doc/bench_cpu.rst: the CPU time of each bench, alone and in the last clean-clone CI run, and what each change to the benches saved.
 - doc/sylis_preamp_layout.png, doc/sylis_stage2_layout.png, doc/sylis_latch_layout.png and doc/sylis_dac_layout.png: the drawn cells, made from their GDS by layout/render.py.
