@@ -19,6 +19,7 @@ xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis
 set num_threads=1
 save v(flag) v(ready) v(pad) v(core) v(tsense) v(supply)
 let tstop = 10u
+let max_step = 1n
 .endc
 .include $ROOT/benches/lib/wake.inc
 .control

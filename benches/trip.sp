@@ -12,6 +12,8 @@ xdut vdd_m 0 sense_p sense_n clk pd code0 code1 code2 flag ready sylis
 set num_threads=1
 save v(flag) v(ready) v(pad) v(core) v(tsense) v(supply)
 let tstop = 12u
+* 2 ns steps, which left the trip ratio at tt unchanged for about 10% less CPU time
+let max_step = 2n
 .endc
 .include $ROOT/benches/lib/wake.inc
 .control

@@ -517,6 +517,42 @@ CI time
 
    With stage 2, the latch and the DAC drawn, their three configurations added, the preamplifier's row at every corner and the main job in CI, ``make check`` at commit 66b768c took 31.3 minutes on its own (13080 CPU s of user time), and the clean-clone ``.ci/run`` of commit 4914b7c, with the offset search already shortened, took 30.3 minutes. In both runs the spec check of signoff/sylis.toml was the last to end, with its six ramp runs alone on the machine for the last 5 minutes and the two code bench faults after them. Each stage 2 and latch row runs 30 offset searches for its spec check and 30 more for its planted fault, so the offset search was shortened first. It now starts after two auto-zero cycles instead of four and takes nine steps instead of eleven, 8 uV of resolution. With 30 samples at tt, the offset row moved from -0.385 to 0.262 mV to -0.383 to 0.265 mV and the stage 2 row from -0.264 to 0.204 mV to -0.257 to 0.200 mV, for about 70% of the simulated time. The code bench searches each code in seven steps instead of nine (16 uV), and ``.ci/run`` runs the main job beside ``make check`` once the sequencer and the layouts are built. The clean-clone ``.ci/run`` of commit d73cf1b then took 26.4 minutes (11095 CPU s of user time), with 1469 s for the spec check of signoff/sylis.toml and 106 s for its planted faults. The rows, corners and samples are unchanged. The run order of signoff follows the locked rows, so the project's own ramp rows cannot be started earlier.
 
+CI on two cores
+   With the offset rows at every corner, the clean-clone ``.ci/run`` of commit 3dc1c44 used 314 CPU-minutes in 44.1 minutes on eight cores (architecture, section "Benches and CPU"), which is more than two and a half hours on a machine of two cores against CI's 120 minutes. Three causes were found. ``make signoff`` started the six configurations at once, each with a worker per core, so about 30 runs shared eight cores. Each layout fault reran its row's 30 or 90 mismatch samples. The core benches without a maximum step (preamplifier, code and DAC benches, and the offset search that the offset, stage 2 and latch rows share) took tstep, 0.1 ns, as their largest step throughout.
+
+   Fix. ``make signoff`` runs the configurations one at a time, the longest first, each with ``-j`` set to the number of cores, and the flow bench runs OpenROAD on one thread. The main job runs alone before ``make check``. The layout faults of the preamplifier, stage 2 and the latch aim at the project's own row of the same bench without mismatch at each corner, bounded at 0.1 mV, the systematic part of the offset budget. Each costs three runs instead of 90 or 30, and each is caught with at least 0.19 mV to spare (clean-clone CI run of commit 849597d):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fault
+        - Row, bound
+        - Clean, tt / ss_cold / ff_hot
+        - With the fault
+      * - AZ1_B over gp (preamplifier)
+        - preamp_residue_systematic, -0.1 to 0.1 mV
+        - 0.014 / 0.007 / 0.023 mV
+        - 0.605 / 0.527 / 0.736 mV
+      * - AZ2_B over OUTP (stage 2)
+        - stage2_offset_systematic, -0.1 to 0.1 mV
+        - -0.022 / -0.020 / -0.015 mV
+        - -0.494 / -0.561 / -0.515 mV
+      * - LCLK over op (latch)
+        - latch_offset_systematic, -0.1 to 0.1 mV
+        - -0.006 / -0.005 / -0.006 mV
+        - 0.315 / 0.288 / 0.342 mV
+
+   The benches were then made faster, each change run before and after at one corner. A change is kept only where the figure moved by less than a tenth of its row's margin. doc/bench_cpu.rst gives the CPU time of each:
+
+   - The trip search covers 0.4 to 1.9 times the nominal threshold in ten steps, the resolution of zero to three times it in eleven, and the function row's ramp takes nine decisions (0.3, 0.65, 1.45, 1.75, 2, 1.75, 1.45, 0.65 and 0.3 times the threshold), each outside the 0.7 to 1.4 that the row leaves unjudged, against twenty before. At tt the trip ratio went from 0.9862 to 0.98776.
+   - The macro benches (trip, latency, wake, active, ripple) step at most 2 ns instead of 1 ns. At tt the trip ratio kept all five digits and the latency went from 83.072 to 83.001 ns.
+   - The code and DAC benches step at most 0.5 ns and the preamplifier bench 0.25 ns. At tt the code error went from 0.05482 to 0.05481 mV and the DAC's from 0.07883 to 0.07756 mV. With 30 samples at ss_cold the preamplifier row went from -0.4364 to -0.4415 mV, within a tenth of its 0.064 mV margin there. With 0.5 ns it went to -0.4412 mV, but the plates' reading spread from -3.5 to 1.9 uV to -43 to 19 uV, so 0.25 ns was kept, which gives -3.8 to 6.1 uV.
+   - Tried and not kept: 0.5 ns steps in the offset search. With 30 samples at ss_cold the row went from -0.4289 to -0.4752 mV, and single samples moved by up to 65 uV, against a tenth of the 0.071 mV margin, for 253 against 567 CPU s (both runs with eight simulations on the machine). The offset search keeps tstep.
+
+   With 10 samples at ss_cold, the new trip search and ramp with 2 ns steps gave 0.924 to 1.024 against 0.921 to 1.006 before (signoff sim, both at once with four workers each). The worst sample, the row's figure, moved by 0.003, but single samples moved by up to 0.017 of the threshold (0.05 mV), which is the size of the memory term of the offset budget and of the moves of single offset samples with the time step above. A decision within about 0.05 mV of the trip point therefore depends on the previous inputs and the integration steps. The trip row keeps a margin of 0.22, and the two causes are left to the offset work, since the offset row has only 0.071 mV at ss_cold.
+
+   Rows, corners and samples are unchanged, and so are the supply ramp, the wake count and the mismatch seeds. The ramp bench, whose six runs take about a fifth of the CPU time, keeps its 0.5 ns steps in gear integration, because its counter flops race at 1 ns.
+
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.
 

@@ -4,11 +4,10 @@ let period = 50n
 let tnext = 2u + 3n
 stop when time > $&tnext
 * the co-simulated sequencer makes ngspice cut trtol to 1; xtrtol = 7 keeps its default, the
-* one the core benches run with. Steps are at most 2 ns, since the clock, PD and strap-current
-* edges are breakpoints; against 1 ns the trip ratio at tt kept all five digits and the latency
-* moved by 0.07 ns (design notes, CI time and CI on two cores)
+* one the core benches run with. Each bench sets its largest step in max_step; the clock, PD and
+* strap-current edges are breakpoints (design notes, CI time and CI on two cores)
 set xtrtol=7
-tran 0.1n $&tstop 0 2n
+tran 0.1n $&tstop 0 $&max_step
 let vdd = v(supply)[0]
 let half = 0.5*vdd
 let mark_us = time[length(time)-1]*1e6
