@@ -107,7 +107,7 @@ A PD pulse shorter than a clock period, a supply ramp with PD low, and a later l
 Characteristics
 ---------------
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from the clean-clone CI run of commit d73cf1b on 2026-12-24. The preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
+The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from the clean-clone CI run of commit e111227 on 2026-12-25. The preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
 
 .. list-table::
    :header-rows: 1
@@ -122,14 +122,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
    * - Trip point at code 4, over 4 mV x T/300 K (10 samples)
      - 0.7 to 1.4
      - 0.939 to 1.023
-     - 0.921 to 1.006
-     - 0.949 to 1.019
+     - 0.924 to 1.024
+     - 0.946 to 1.020
      - extracted
    * - Residual offset at code 0, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
      - -0.383 to 0.265 mV
-     -
-     -
+     - -0.429 to 0.289 mV
+     - -0.397 to 0.277 mV
      - extracted
    * - Latency, step 1 mV beyond the trip point to FLAG, worst clock phase
      - 100 ns
@@ -187,9 +187,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - schematic (bias block)
    * - Residual offset of the drawn preamplifier alone, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.340 to 0.307 mV
-     - -0.436 to 0.399 mV
-     - -0.362 to 0.337 mV
+     - -0.341 to 0.308 mV
+     - -0.442 to 0.404 mV
+     - -0.361 to 0.334 mV
      - preamplifier extracted, other blocks schematic
    * - Residual offset with the drawn stage 2, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
@@ -205,10 +205,28 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - latch extracted, other blocks schematic
    * - Worst distance of SNP - VTH from code x 1 mV, codes 0 to 7, drawn DAC
      - 0.5 mV
-     - 0.079 mV
+     - 0.078 mV
      -
      -
      - DAC extracted, other blocks schematic
+   * - Residue of the drawn preamplifier alone, no mismatch
+     - -0.1 to 0.1 mV (own row)
+     - 0.014 mV
+     - 0.007 mV
+     - 0.023 mV
+     - preamplifier extracted, other blocks schematic
+   * - Residual offset with the drawn stage 2, no mismatch
+     - -0.1 to 0.1 mV (own row)
+     - -0.022 mV
+     - -0.020 mV
+     - -0.015 mV
+     - stage 2 extracted, other blocks schematic
+   * - Residual offset with the drawn latch, no mismatch
+     - -0.1 to 0.1 mV (own row)
+     - -0.006 mV
+     - -0.005 mV
+     - -0.006 mV
+     - latch extracted, other blocks schematic
    * - False trips, code 1, zero strap current, 50 mV of 10 MHz common ripple (stretch)
      - 0
      - 0

@@ -520,7 +520,7 @@ CI time
 CI on two cores
    With the offset rows at every corner, the clean-clone ``.ci/run`` of commit 3dc1c44 used 314 CPU-minutes in 44.1 minutes on eight cores (architecture, section "Benches and CPU"), which is more than two and a half hours on a machine of two cores against CI's 120 minutes. Three causes were found. ``make signoff`` started the six configurations at once, each with a worker per core, so about 30 runs shared eight cores. Each layout fault reran its row's 30 or 90 mismatch samples. The core benches without a maximum step (preamplifier, code and DAC benches, and the offset search that the offset, stage 2 and latch rows share) took tstep, 0.1 ns, as their largest step throughout.
 
-   Fix. ``make signoff`` runs the configurations one at a time, the longest first, each with ``-j`` set to the number of cores, and the flow bench runs OpenROAD on one thread. The main job runs alone before ``make check``. The layout faults of the preamplifier, stage 2 and the latch aim at the project's own row of the same bench without mismatch at each corner, bounded at 0.1 mV, the systematic part of the offset budget. Each costs three runs instead of 90 or 30, and each is caught with at least 0.19 mV to spare (clean-clone CI run of commit 849597d):
+   Fix. ``make signoff`` runs the configurations one at a time, the longest first, each with ``-j`` set to the number of cores, and the flow bench runs OpenROAD on one thread. The main job runs alone before ``make check``. The layout faults of the preamplifier, stage 2 and the latch aim at the project's own row of the same bench without mismatch at each corner, bounded at 0.1 mV, the systematic part of the offset budget. Each costs three runs instead of 90 or 30, and each is caught with at least 0.19 mV to spare (clean-clone CI runs of commits 849597d and e111227, which gave the same figures):
 
    .. list-table::
       :header-rows: 1
@@ -545,13 +545,15 @@ CI on two cores
    The benches were then made faster, each change run before and after at one corner. A change is kept only where the figure moved by less than a tenth of its row's margin. doc/bench_cpu.rst gives the CPU time of each:
 
    - The trip search covers 0.4 to 1.9 times the nominal threshold in ten steps, the resolution of zero to three times it in eleven, and the function row's ramp takes nine decisions (0.3, 0.65, 1.45, 1.75, 2, 1.75, 1.45, 0.65 and 0.3 times the threshold), each outside the 0.7 to 1.4 that the row leaves unjudged, against twenty before. At tt the trip ratio went from 0.9862 to 0.98776.
-   - The macro benches (trip, latency, wake, active, ripple) step at most 2 ns instead of 1 ns. At tt the trip ratio kept all five digits and the latency went from 83.072 to 83.001 ns.
+   - The trip bench steps at most 2 ns instead of 1 ns. At tt the trip ratio kept all five digits, for 36.5 and 40.7 against 41.2 and 42.8 CPU s (two pairs of runs, each pair made together). The same step was tried in the other macro benches. In the clean-clone CI run of commit 7fad8d7 it moved the latency at ff_hot from 83.03 to 84.94 ns, more than a tenth of the row's 16.9 ns margin, so the latency bench keeps 1 ns. The wake, active and ripple benches also went back to 1 ns, although their figures moved less (active current 112.39 to 112.51 uA, wake and false trips unchanged), because they save only about 40 CPU s in all (analysis time 289 against 328 s in that run and the one of commit 849597d). Each macro bench now sets its own largest step.
    - The code and DAC benches step at most 0.5 ns and the preamplifier bench 0.25 ns. At tt the code error went from 0.05482 to 0.05481 mV and the DAC's from 0.07883 to 0.07756 mV. With 30 samples at ss_cold the preamplifier row went from -0.4364 to -0.4415 mV, within a tenth of its 0.064 mV margin there. With 0.5 ns it went to -0.4412 mV, but the plates' reading spread from -3.5 to 1.9 uV to -43 to 19 uV, so 0.25 ns was kept, which gives -3.8 to 6.1 uV.
    - Tried and not kept: 0.5 ns steps in the offset search. With 30 samples at ss_cold the row went from -0.4289 to -0.4752 mV, and single samples moved by up to 65 uV, against a tenth of the 0.071 mV margin, for 253 against 567 CPU s (both runs with eight simulations on the machine). The offset search keeps tstep.
 
    With 10 samples at ss_cold, the new trip search and ramp with 2 ns steps gave 0.924 to 1.024 against 0.921 to 1.006 before (signoff sim, both at once with four workers each). The worst sample, the row's figure, moved by 0.003, but single samples moved by up to 0.017 of the threshold (0.05 mV), which is the size of the memory term of the offset budget and of the moves of single offset samples with the time step above. A decision within about 0.05 mV of the trip point therefore depends on the previous inputs and the integration steps. The trip row keeps a margin of 0.22, and the two causes are left to the offset work, since the offset row has only 0.071 mV at ss_cold.
 
    Rows, corners and samples are unchanged, and so are the supply ramp, the wake count and the mismatch seeds. The ramp bench, whose six runs take about a fifth of the CPU time, keeps its 0.5 ns steps in gear integration, because its counter flops race at 1 ns.
+
+   The clean-clone ``.ci/run`` of commit e111227 then took 20.2 minutes and 124.9 CPU-minutes on eight cores, against 314 CPU-minutes before, and printed both at its end. Every configuration kept its verdict and every planted fault was caught. Against main 3dc1c44 the worst figure of every row moved by less than a tenth of its margin. The trip row's worst went from 0.921 to 0.924, the preamplifier's from -0.436 to -0.442 mV and the DAC's from 0.079 to 0.078 mV, and the rest are unchanged in the digits that the README gives. The offset row, now judged at every corner, gives -0.383 to 0.265 mV at tt as before, -0.429 to 0.289 mV at ss_cold and -0.397 to 0.277 mV at ff_hot. doc/bench_cpu.rst has the CPU time of each bench.
 
 Sizing report
    The sizing derivation (``make sizing``) finds the preamplifier's sense and compare switches and the DAC tree switches at 1.05 kohm at ss_cold, just above their 1 kohm rule, so the plate time constant is 1.05 ns. The reference's input device is at gm/ID 22.5 at tt, not in the 24 to 26 of deep weak inversion. Neither moves a row.

@@ -130,5 +130,5 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 32
      - A clean-clone CI with the offset rows at every corner used 314 CPU-minutes in 44.1 minutes on eight cores, more than two and a half hours on a machine of two cores against CI's 120 minutes. Six configurations ran at once with a worker per core each, and every layout fault reran its row's 30 or 90 mismatch samples.
      - serious
-     - ``make signoff`` runs one configuration at a time with a worker per core, the longest first, and the flow's OpenROAD on one thread. The layout faults of the preamplifier, stage 2 and the latch aim at the project's own rows of the same bench without mismatch at each corner, bounded at 0.1 mV. The trip search covers 0.4 to 1.9 times the threshold in ten steps, the function ramp takes nine decisions, and the benches that took 0.1 ns steps throughout have a step cap chosen by a run before and after. Rows, corners and samples are unchanged.
+     - ``make signoff`` runs one configuration at a time with a worker per core, the longest first, and the flow's OpenROAD on one thread. The layout faults of the preamplifier, stage 2 and the latch aim at the project's own rows of the same bench without mismatch at each corner, bounded at 0.1 mV. The trip search covers 0.4 to 1.9 times the threshold in ten steps, the function ramp takes nine decisions, the trip bench steps at most 2 ns, and the code, DAC and preamplifier benches, which took 0.1 ns steps throughout, at most 0.5, 0.5 and 0.25 ns, each chosen by a run before and after. Rows, corners and samples are unchanged.
      - the elapsed and CPU time that ``.ci/run`` prints at its end, within 200 CPU-minutes, and doc/bench_cpu.rst.

@@ -50,12 +50,12 @@ SENSE_P               SENSE_N                 ┌───┴─────┴�
 
 ## Results
 
-The figures are from the clean-clone `.ci/run` of commit d73cf1b on 2026-12-24, which took 26.4 minutes on eight cores with an empty HOME. The commits after it change only documents and the review DAC bench, which CI does not run. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's row and its planted layout fault). sylis_gnd.toml ended SIGNOFF OPEN, since the ground-return monitor is not built yet and all its rows stand in signoff/pending. In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
+The figures are from the clean-clone `.ci/run` of commit e111227 on 2026-12-25, which took 20.2 minutes and 124.9 CPU-minutes on eight cores with an empty HOME. The commits after it change only documents. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). sylis_gnd.toml ended SIGNOFF OPEN, since the ground-return monitor is not built yet and all its rows stand in signoff/pending. In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.921 to 1.023 | tt, ss_cold, ff_hot, 10 samples each | extracted |
-| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.38 to 0.27 mV | tt, 30 samples | extracted |
+| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.924 to 1.024 | tt, ss_cold, ff_hot, 10 samples each | extracted |
+| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.43 to 0.29 mV | tt, ss_cold, ff_hot, 30 samples each | extracted |
 | latency | at most 100 ns | 83.1 ns | tt, ss_cold, ff_hot | extracted |
 | wake | at most 5 us | 3.70 us | tt, ss_cold, ff_hot | extracted |
 | active_current | at most 170 uA | 112.4 uA | tt | extracted |
@@ -73,14 +73,17 @@ The figures are from the clean-clone `.ci/run` of commit d73cf1b on 2026-12-24, 
 | preamp_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.44 to 0.40 mV | tt, ss_cold, ff_hot, 30 samples each | drawn preamplifier extracted, other blocks schematic |
 | stage2_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.26 to 0.20 mV | tt, 30 samples | drawn stage 2 extracted, other blocks schematic |
 | latch_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.23 to 0.21 mV | tt, 30 samples | drawn latch extracted, other blocks schematic |
-| dac_code_error | at most 0.5 mV | 0.079 mV | tt | drawn DAC extracted, other blocks schematic |
+| dac_code_error | at most 0.5 mV | 0.078 mV | tt | drawn DAC extracted, other blocks schematic |
+| preamp_residue_systematic (own row) | -0.1 to 0.1 mV | 0.007 to 0.023 mV | tt, ss_cold, ff_hot, no mismatch | drawn preamplifier extracted, other blocks schematic |
+| stage2_offset_systematic (own row) | -0.1 to 0.1 mV | -0.022 to -0.015 mV | tt, ss_cold, ff_hot, no mismatch | drawn stage 2 extracted, other blocks schematic |
+| latch_offset_systematic (own row) | -0.1 to 0.1 mV | -0.006 to -0.005 mV | tt, ss_cold, ff_hot, no mismatch | drawn latch extracted, other blocks schematic |
 | no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | extracted |
 | input_noise (stretch) | at most 150 uV | 135.8 uV | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C, extracted |
 | ramp_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, ramped and held | extracted, sequencer as kit cells |
 | ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1.2 V in 1 us, then 0.15 V/us | extracted, sequencer as kit cells |
-| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.503, 1.499 and 1.511 V | extracted, sequencer as kit cells |
+| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.515, 1.500 and 1.515 V | extracted, sequencer as kit cells |
 
-The three ramp rows are the project's own. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector, so it rises at 1.44 to 1.54 V at every corner and crossing. The rows of the drawn cells' own configurations simulate that cell from its extraction and the other blocks from their netlists. The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built.
+The three rows of the drawn cells without mismatch are the project's own. They hold each cell to the systematic part of the offset budget, and its planted layout fault is judged on them. The three ramp rows are the project's own too. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector, so it rises at 1.44 to 1.54 V at every corner and crossing. The rows of the drawn cells' own configurations simulate that cell from its extraction and the other blocks from their netlists. The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built.
 
 ## Setting up and running
 
