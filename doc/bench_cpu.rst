@@ -36,7 +36,7 @@ The clean-clone ``.ci/run`` of commit e111227 on 2026-12-25, on eight cores with
      - 1
      - none, every row pending
 
-The spec check of signoff/sylis.toml ends with the six ramp runs, which start last and run alone on six cores for about 5 minutes. The order of the runs within a configuration is signoff's.
+In the first of these runs the six ramp runs were the last still running in the spec check of signoff/sylis.toml, with the other cores idle. The longest took 284 s of analysis time in the run of e111227. The order of the runs within a configuration is signoff's.
 
 Runs measured alone
 -------------------

@@ -98,7 +98,7 @@ make
 The tests, first the Python tests of the project's own measurements, then the four drawn cells' GDS from their scripts, then `signoff run` on each configuration in signoff/, one at a time and the longest first, each with a worker per core, so that no more simulations run at once than there are cores:
 
 - sylis.toml (kind models): the whole channel with the four drawn cells extracted, the model against the transistors, the sequencer's Icarus benches and its OpenROAD flow.
-- sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml (kind analog): DRC, LVS, extraction, the cell's own row and its planted layout fault. The fault of the preamplifier, stage 2 and the latch is judged on the project's own row of the same bench without mismatch at each corner, which holds the cell to the systematic part of the offset budget (0.1 mV).
+- sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml (kind analog): DRC, LVS, extraction, the cell's locked row and its planted layout fault. The fault of the preamplifier, stage 2 and the latch is judged on the project's own row of the same bench without mismatch at each corner, which holds the cell to the systematic part of the offset budget (0.1 mV).
 - sylis_gnd.toml (kind models): the rows of the ground-return monitor, which is not built yet. They stand in signoff/pending, so this configuration ends SIGNOFF OPEN.
 
 ```
