@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 comma := ,
 # every configuration, the longest first
-CONFIG_ORDER := sylis sylis_preamp sylis_stage2 sylis_latch sylis_dac sylis_gnd
+CONFIG_ORDER := sylis sylis_gnd sylis_preamp sylis_stage2 sylis_latch sylis_dac
 CONFIGS := $(CONFIG_ORDER:%=signoff/%.toml) \
 	$(filter-out $(CONFIG_ORDER:%=signoff/%.toml) signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
@@ -57,14 +57,24 @@ REVIEW_RUNS := \
 	phase:tt phase:ss_cold phase:ff_hot \
 	bias_pd:ff_hot seq_cosim:tt seq_gl:ff_hot ramp:ss_cold
 
+# the ground macro's review runs: headroom and settling at every corner, the pmos tails where BIASOK
+# rises, and the decisions around the threshold (design review cases 18 to 21); make crossings runs
+# the same benches at the four crossings
+GND_REVIEW_RUNS := \
+	headroom:tt headroom:ss_cold headroom:ff_hot \
+	settling:tt settling:ss_cold settling:ff_hot \
+	release:tt release:ss_cold release:ff_hot \
+	fbswitch:tt fbswitch:ss_cold fbswitch:ff_hot \
+	chain:tt chain:ss_cold chain:ff_hot
+
 .PHONY: review
-review: rtl
+review: rtl layout
 	@mkdir -p build/review
-	@for run in $(REVIEW_RUNS); do \
-	  IFS=: read bench corner at <<< "$$run"; \
-	  out=build/review/$$bench.$$corner$${at:+.$$at}.txt; \
-	  echo "signoff sim $$bench --corner $$corner $${at:+--at $$at}"; \
-	  signoff sim signoff/sylis.toml $$bench --corner $$corner --samples 0 $${at:+--at $$at} > $$out 2>&1 || { cat $$out; exit 1; }; \
+	@for run in $(REVIEW_RUNS:%=sylis:%) $(GND_REVIEW_RUNS:%=sylis_gnd:%); do \
+	  IFS=: read config bench corner at <<< "$$run"; \
+	  out=build/review/$$config.$$bench.$$corner$${at:+.$$at}.txt; \
+	  echo "signoff sim signoff/$$config.toml $$bench --corner $$corner $${at:+--at $$at}"; \
+	  signoff sim signoff/$$config.toml $$bench --corner $$corner --samples 0 $${at:+--at $$at} > $$out 2>&1 || { cat $$out; exit 1; }; \
 	  head -n 2 $$out; \
 	done
 
@@ -92,8 +102,12 @@ latch-alone: layout
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := dac phase headroom settling stability fbswitch chain seq_cosim
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench):,$(CROSSING_CORNERS))) \
-	trip:ss_cold_1v98 trip:ff_hot_1v62
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossings:$(bench):,$(CROSSING_CORNERS))) \
+	crossings:trip:ss_cold_1v98 crossings:trip:ff_hot_1v62
+# the ground macro's own blocks: its preamplifier and stage 2 (headroom, settling, fbswitch, stability, chain)
+# and the pmos tails where BIASOK rises
+GND_CROSSING_BENCHES := headroom settling release fbswitch stability chain
+CROSSING_RUNS += $(foreach bench,$(GND_CROSSING_BENCHES),$(addprefix crossings_gnd:$(bench):,$(CROSSING_CORNERS)))
 
 # a failed run is shown and the rest still run, and the target then fails
 .PHONY: crossings
@@ -101,10 +115,10 @@ crossings: rtl
 	@mkdir -p build/crossings
 	@failed=0; \
 	for run in $(CROSSING_RUNS); do \
-	  IFS=: read bench corner <<< "$$run"; \
-	  out=build/crossings/$$bench.$$corner.txt; \
-	  echo "signoff sim signoff/review/crossings.toml $$bench --corner $$corner"; \
-	  if signoff sim signoff/review/crossings.toml $$bench --corner $$corner --samples 0 > $$out 2>&1; then \
+	  IFS=: read config bench corner <<< "$$run"; \
+	  out=build/crossings/$$config.$$bench.$$corner.txt; \
+	  echo "signoff sim signoff/review/$$config.toml $$bench --corner $$corner"; \
+	  if signoff sim signoff/review/$$config.toml $$bench --corner $$corner --samples 0 > $$out 2>&1; then \
 	    head -n 2 $$out; \
 	  else \
 	    cat $$out; failed=1; \

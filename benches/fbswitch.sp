@@ -27,36 +27,8 @@ xswitch vdd_m 0 pd_off sense_p xdut.vth xdut.snp ib_off xdut.az1 xdut.az1_b xdut
 iprobe xswitch.gp 0 dc 1u
 
 .control
-set num_threads=1
-op
-let stored_v = v(xdut.xpre.gp)
-set stored_value = "$&stored_v"
-dc vnode 0.8 1.6 0.01
-let stored_v = $stored_value
-let low = stored_v - 0.1
-let high = stored_v + 0.1
-let ron = (v(node) - v(xswitch.gp))/1u
-let points = length(ron)
-let worst = 0
-let worst_band = 0
-let index = 0
-while index < points
-  if ron[index] gt worst
-    let worst = ron[index]
-  end
-  if v(node)[index] ge low
-    if v(node)[index] le high
-      if ron[index] gt worst_band
-        let worst_band = ron[index]
-      end
-    end
-  end
-  let index = index + 1
-end
-let ron_max_kohm = worst_band/1e3
-let ron_sweep_max_kohm = worst/1e3
-echo "stored_v = $&stored_v"
-echo "ron_max_kohm = $&ron_max_kohm"
-echo "ron_sweep_max_kohm = $&ron_sweep_max_kohm"
+set sweep_lo = 0.8
+set sweep_hi = 1.6
 .endc
+.include $ROOT/benches/lib/fbswitch.ctl
 .end

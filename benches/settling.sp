@@ -31,50 +31,10 @@ xdec_hold_load dec_hold 0 0 vdd_m vdd_m dec_hold_buf sky130_fd_sc_hd__buf_1
 xbiasok_hold_load biasok_hold 0 0 vdd_m vdd_m biasok_hold_buf sky130_fd_sc_hd__buf_1
 
 .control
-set num_threads=1
-
-* strap current for a plate step of 2 mV above the threshold
-op
-let threshold = v(xdut.snp) - v(xdut.vth)
-set threshold_value = "$&threshold"
-alter vctl dc = 4m
-op
-let threshold = $threshold_value
-let rstrap = (v(pad) - v(core))/4m
-let current = (threshold + 2m)/rstrap
-alter vctl dc = $&current
-
-save v(xdut.pre_p) v(xdut.pre_n) v(xdut.lat_p) v(xdut.lat_n) v(xhold.lat_p) v(xhold.lat_n)
-+ v(xdut.vth) v(xdut.snp) v(xhold.vth) v(xhold.snp) v(xdut.cmp_b) v(xhold.az2_b) v(supply)
-tran 20p 100n
-linearize
-let vdd = v(supply)[0]
-let cmp_level = 0.9*vdd
-let az2_level = 0.5*vdd
-meas tran t_compare when v(xdut.cmp_b)=cmp_level fall=1
-meas tran t_release when v(xhold.az2_b)=az2_level rise=1
-
-let preamp = v(xdut.pre_p) - v(xdut.pre_n)
-let output = v(xdut.lat_p) - v(xdut.lat_n)
-let hold = v(xhold.lat_p) - v(xhold.lat_n)
-let start = floor(t_compare/20p)
-let decision = 40n/20p
-let release = floor(t_release/20p)
-let final = length(output) - 1
-let step_in = v(xdut.vth)[final] - v(xdut.snp)[final]
-let a1 = (preamp[final] - preamp[start])/step_in
-let settled_s = (output[decision] - output[start])/(output[final] - output[start])
-
-* The tap tree leaks into the lower taps at 125 C, which leaves a few microvolts between
-* the second channel's plates at code 0. Its amplified part is removed with the gain of
-* the channel under test, so the release residue stays alone.
-let hold_step = v(xhold.vth)[final] - v(xhold.snp)[final]
-let a1a2 = (output[final] - output[start])/step_in
-let residue_mv = 1e3*(hold[final] - hold[release] - a1a2*hold_step)/a1
-let step_mv = step_in*1e3
-echo "step_mv = $&step_mv"
-echo "a1 = $&a1"
-echo "settled_s = $&settled_s"
-echo "residue_mv = $&residue_mv"
+set plate_p = xdut.vth
+set plate_n = xdut.snp
+set hold_p = xhold.vth
+set hold_n = xhold.snp
 .endc
+.include $ROOT/benches/lib/settling.ctl
 .end

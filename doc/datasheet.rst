@@ -1,7 +1,7 @@
 SYLIS supply-current monitor
 ============================
 
-SYLIS is a built-in supply-current monitor macro for SKY130. It senses the current in a 1.8 V supply strap through the strap's own resistance, a 1 ohm run of met5 between the supply pad and the core rail, and raises FLAG when the drop across the strap exceeds a threshold set by three static code pins. The threshold is 1 mV a code step at 27 C and is proportional to absolute temperature, so it follows the strap's own temperature coefficient and the trip current stays nearly constant. The comparator is auto-zeroed in every cycle of a 20 MHz clock, and FLAG follows a step of the strap current within two cycles. A power-down pin stops every bias current, and the macro returns to a defined state with READY low each time it wakes.
+SYLIS is a built-in supply-current monitor macro for SKY130. It senses the current in a 1.8 V supply strap through the strap's own resistance, a 1 ohm run of met5 between the supply pad and the core rail, and raises FLAG when the drop across the strap exceeds a threshold set by three static code pins. The threshold is 1 mV a code step at 27 C and is proportional to absolute temperature, so it follows the strap's own temperature coefficient and the trip current stays nearly constant. The comparator is auto-zeroed in every cycle of a 20 MHz clock, and FLAG follows a step of the strap current within two cycles. A power-down pin stops every bias current, and the macro returns to a defined state with READY low each time it wakes. A second macro, sylis_gnd, watches the ground-return strap in the same way; its chapter below gives its pins, where it differs and its figures.
 
 The macro is built from a weak-inversion beta-multiplier reference, a resistor-string threshold DAC, an NMOS-input preamplifier with input offset storage, a second stage with output offset storage, a StrongARM latch, a phase generator, and a SystemVerilog sequencer synthesised to sky130_fd_sc_hd cells.
 
@@ -292,6 +292,145 @@ The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) fr
 .. figure:: datasheet_current.png
 
    Active supply current and power-down current at each corner, with their limits (dashed). Records of ``make supply``: 108.2, 80.6 and 154.0 uA active, and 0.0009, 0.0007 and 0.097 uA in power-down, at tt, ss_cold and ff_hot. The rows bind the active current at tt and the power-down current at ff_hot.
+
+Ground-return monitor, sylis_gnd
+--------------------------------
+
+sylis_gnd watches the current that returns through a ground strap, a 1 ohm met5 run from the core's ground rail to the ground pad. The return current lifts the core's ground above the pad, and FLAG rises when that rise exceeds the code's threshold. It is the supply monitor turned over: the threshold hangs above the pad's ground instead of below the supply, the sense and compare switches are NMOS because the plates sit within millivolts of ground, and the preamplifier and stage 2 have pfet_01v8_lvt input pairs in their own n-wells, which keeps the substrate, tied to the bouncing core ground, off their bodies. The bias block, the latch, the phase generator and the sequencer are the supply monitor's own cells, and CLK, PD, CODE0 to CODE2, FLAG and READY work as described above.
+
+Pins of sylis_gnd
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V.
+   * - VSS
+     - supply
+     - Ground, tied at the pad end of the ground strap, so the macro's own current does not flow in the strap.
+   * - SENSE_R
+     - analog input
+     - Kelvin line to the ground strap's pad end. It carries the DAC current, about 1 uA at 27 C, into the pad.
+   * - SENSE_C
+     - analog input
+     - Kelvin line to the ground strap's core end. It carries no DC current.
+   * - CLK, PD, CODE0 to CODE2, FLAG, READY
+     - as sylis
+     - As in the supply monitor.
+
+Operation of sylis_gnd
+~~~~~~~~~~~~~~~~~~~~~~
+
+sylis_gdac mirrors IB_DAC from the bias block, turns it round in a PMOS mirror and sources it into the top of a 7-unit res_high_po string whose bottom is SENSE_R, so VTHG = SENSE_R + code x R_U x I_DAC, 1 mV a step at 27 C and PTAT, as in sylis_dac. A replica string and tap tree from SENSE_C, carrying no current, gives SNC with the same switch resistance. In auto-zero both plates of sylis_gpreamp sit on SENSE_R. In compare the p-side plate goes to SNC and the n-side plate to VTHG; both plates rise, so the pair sees the drop less the threshold, as in the supply monitor. Stage 2 stores the preamplifier's residue on its output capacitors, whose latch side is reset to VDD, so the latch sees the same input levels as in sylis. The timing of a cycle, the latency, the wake count, power-down and READY are those of sylis.
+
+Where sylis_gnd differs from sylis:
+
+- The threshold is above the pad's ground and the strap drop is the core ground's rise; the DAC sources its current into SENSE_R instead of sinking it from SENSE_P.
+- The input pairs are PMOS (pfet_01v8_lvt, L 1 um) with their n-wells on VDD and pfet_01v8 tails; the feedback switches are transmission gates, since the stored level is 0.55 to 1.06 V.
+- A PMOS pair reaches a gm/ID of about 14 where the NMOS pair of sylis has about 20, so the chain's gain A1 x A2 x s is 38 to 49 against about 68 in sylis. The residual offset holds the specification's 0.5 mV, but with less margin at ss_cold and ff_hot than the supply monitor's plan aims at.
+- The active current is 136.7 uA at tt, against 112.4 uA for sylis: the PMOS preamplifier runs 60 uA and stage 2 30 uA, and the turn-round mirrors take a few uA more.
+
+Characteristics of sylis_gnd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The corners are those above. The figures come from ``signoff run signoff/sylis_gnd.toml`` on 2026-12-25, which ended SIGNOFF PASS. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics with estimated wiring, the latch from its extracted layout, and the bias block and the phase generator from their netlists; the table gives this as "schematic". The trip and latency rows are met on the schematic only until sylis_gpreamp is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Trip point at code 4, over 4 mV x T/300 K (10 samples)
+     - 0.7 to 1.4
+     - 0.871 to 1.015
+     - 0.853 to 0.987
+     - 0.894 to 1.035
+     - schematic
+   * - Residual offset at code 0, mean -/+ 3 sigma (30 samples)
+     - -0.5 to 0.5 mV
+     - -0.318 to 0.330 mV
+     - -0.309 to 0.305 mV
+     - -0.393 to 0.417 mV
+     - schematic
+   * - Latency, step 1 mV beyond the trip point to FLAG, worst clock phase
+     - 100 ns
+     - 83.2 ns
+     - 81.1 ns
+     - 85.1 ns
+     - schematic
+   * - Wake, PD falling to READY with a correct first decision
+     - 5 us
+     - 3.65 us
+     - 3.70 us
+     - 3.60 us
+     - schematic
+   * - Active supply current
+     - 170 uA
+     - 136.7 uA
+     -
+     -
+     - schematic
+   * - Power-down current, clock stopped, sequencer as kit cells
+     - 5 uA
+     -
+     -
+     - 0.096 uA
+     - schematic
+   * - Model trip point less transistor trip point, code 4
+     - -0.3 to 0.3 mV
+     - -0.0003 mV
+     - 0.0463 mV
+     - 0.0019 mV
+     - schematic
+   * - Wrong flags, strap current to twice the code 4 threshold and back (10 samples)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - Worst trip point error, codes 0 to 7 at 27 C
+     - 0.5 mV
+     - 0.263 mV
+     -
+     -
+     - schematic
+   * - Phase margin, preamplifier in its auto-zero phase
+     - 60 deg min.
+     - 98.1 deg
+     - 98.6 deg
+     - 97.7 deg
+     - schematic
+   * - False trips, code 1, zero strap current, 50 mV of 10 MHz ripple on both ends of the ground strap (stretch)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - Input noise, rms (stretch)
+     - 150 uV
+     - 83.2 uV
+     - 70.3 uV
+     - 100.1 uV
+     - schematic
+   * - VDD ramped with PD low and held where BIASOK first rises: early READY, wrong first flags (own rows)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic
+
+At the four crossings of the specification's ranges every tail keeps at least 0.25 V in operation and 0.17 V where BIASOK rises, the auto-zero loop keeps at least 96 degrees of phase margin, and the chain decides right at zero drop, at twice the threshold and at 0.1 to 5 mV from it (design notes, ground-return monitor).
 
 Behavioural model
 -----------------

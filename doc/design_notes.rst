@@ -459,6 +459,138 @@ Code bench away from 27 C
 Stock flow's DRC deck
    The platform's KLayout DRC deck asks for four threads. flow/run.sh runs a copy of it with one thread, since CI shares the machine with the simulations, and fails if the copy has no thread line to set.
 
+Ground-return monitor
+---------------------
+
+sylis_gnd is sylis turned over: sylis_gdac hangs the threshold above the ground pad, sylis_gpreamp and sylis_gstage2 have pfet_01v8_lvt input pairs in their own n-wells with res_high_po loads to ground, and the bias block, the drawn latch, the phase generator and the sequencer are the supply macro's. Both tops share spice/sylis_control.spice, the sequencer with its buffers and output gating, whose sequencer view is the co-simulated RTL or the kit cells, whichever file a bench includes. The review figures below are from ``signoff sim signoff/sylis_gnd.toml BENCH --corner C --samples 0`` at the three corners and ``signoff sim signoff/review/crossings_gnd.toml BENCH --corner C --samples 0`` at the four crossings, on the schematics of the ground macro's own cells with the drawn latch extracted, 2026-12-25, with the final sizes. The row figures are from ``signoff run signoff/sylis_gnd.toml`` on the same sources, 2026-12-25, unless they say otherwise.
+
+Benches of both macros
+   Each bench's control script is in benches/lib and serves both macros; a bench of either is a short deck of its netlist, its strap and the nodes the script reads. The strap includes make a node ``sdrop``, the strap drop as the benches read it (pad end above core end in strap.inc, core ground above the ground pad in gstrap.inc). A first run read ``v(drop)``, which a control vector of the same name hid, as in the note on ``ready`` above, and every trip search failed with index warnings; the node is named ``sdrop`` for that reason. Where a script reads the two plates it takes their sources from the deck (plate_p and plate_n: VTH and SNP in sylis, SNC and VTHG in sylis_gnd), so the threshold and the plate step have one formula for both. The supply macro's trip ratio at tt was 0.98776 before and after the move.
+
+Sign of the ground preamplifier (design review case 20)
+   The compare switches take VTHG to the n-side plate and SNC to the p-side plate. The chain bench, which now ends with a zero strap drop and with twice the threshold after its seven decisions at +/-0.3, +/-1, +/-5 and +0.1 mV around the code 4 threshold, gives all nine decisions right at tt, ss_cold and ff_hot and at the four crossings: FLAG low at zero drop and high at twice the threshold. On a copy with tests/faults/gpreamp_threshold_on_p_plate.patch applied, which puts the threshold back on the p-side plate as in sylis_preamp, the chain bench at tt gets all nine wrong, and the fault fails gnd_function_tt in the sign-off run.
+
+Headroom and release (design review cases 18 and 19)
+   Both PMOS pairs have their n-wells on VDD (see the sizing below). The headroom bench gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - stored level, V
+        - preamplifier tail VDS, V
+        - stage 2 tail VDS, V
+        - BIASOK rises at, V
+        - tail VDS there, preamplifier / stage 2, V
+      * - tt
+        - 0.749
+        - 0.452
+        - 0.407
+        - 1.490
+        - 0.254 / 0.210
+      * - ss_cold
+        - 0.552
+        - 0.313
+        - 0.278
+        - 1.482
+        - 0.226 / 0.191
+      * - ff_hot
+        - 1.046
+        - 0.536
+        - 0.478
+        - 1.500
+        - 0.246 / 0.191
+      * - ss, -40 C, 1.98 V, res and cap high
+        - 0.615
+        - 0.557
+        - 0.521
+        - 1.484
+        - 0.226 / 0.191
+      * - ff, 125 C, 1.62 V, res and cap low
+        - 0.964
+        - 0.309
+        - 0.253
+        - 1.498
+        - 0.246 / 0.191
+      * - ss, -40 C, 1.62 V, res and cap low
+        - 0.551
+        - 0.301
+        - 0.264
+        - 1.536
+        - 0.248 / 0.211
+      * - ff, 125 C, 1.98 V, res and cap high
+        - 1.055
+        - 0.546
+        - 0.492
+        - 1.443
+        - 0.221 / 0.171
+
+   The tail VDS in the compare phase differs from the auto-zero value by less than 6 mV. The release columns are from the release bench of benches/gnd, a 30 us ramp of VDD with PD low that prints each tail VDS when BIASOK rises. Every tail keeps at least 0.15 V there, the least being stage 2's 0.171 V at ff, 125 C with res and cap high, so no PMOS replica is ANDed into BIASOK. The ramp rows held where BIASOK first rises pass at the three corners.
+
+Feedback switch of the ground preamplifier
+   The stored level of the ground preamplifier is 0.55 V at ss_cold and 0.96 to 1.06 V at ff, 125 C, where the NMOS switch of the first cut, W 1.5 um with its body at ground, has a VGS of only 0.57 V at 1.62 V: 400 kohm in a small deck of the switch alone, against the 2 kohm of the plan. A transmission gate replaced it, with a pfet_01v8_lvt on AZ1_B in its well on VDD, as in sylis_preamp. At W 1.5 um (NMOS) and 4 um (PMOS) the fbswitch bench of benches/gnd, which sweeps a second preamplifier's switch on the channel's own AZ1 lines, gave 5.13 kohm within 0.1 V of the stored level at ss_cold and 2.66 kohm at ff, 125 C, 1.62 V. At 4 um and 6 um it gives 0.85, 1.46 and 0.86 kohm at tt, ss_cold and ff_hot, and at most 1.60 kohm at the crossings (ff, 125 C, 1.62 V). The settled fraction and the offset moved by little: s 0.754 to 0.749 at ss_cold with the gate.
+
+Gain and settling of the pmos chain (design review cases 21 and 31)
+   The first sizes followed the plan's first figures: 40 uA in the preamplifier with W 120 um, L 1 um at about 0.17 uA/um and 0.7 V of load drop, and stage 2 at 30 uA with W 80 um, L 0.5 um and 0.6 V. The settling bench gave A1*A2 of only 36, 34 and 29 at tt, ss_cold and ff_hot (the plan needs about 70), and s of 0.886, 0.754 and 0.936. A1 is measured from the plate step, so it holds the input coupling C_IN over C_IN plus the pair's gate capacitance, about 0.8 here against 0.93 in sylis, and stage 2 at L 0.5 um has gm/gds of only about 25. Six more sizings were then run with the settling and headroom benches at the three corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sizing
+        - A1, tt / ss_cold / ff_hot
+        - A1*A2
+        - s
+        - A1*A2*s
+      * - first
+        - 6.82 / 6.67 / 5.93
+        - 35.9 / 33.8 / 29.2
+        - 0.886 / 0.754 / 0.936
+        - 31.8 / 25.5 / 27.3
+      * - A: preamplifier drop 0.8 V, stage 2 L 0.75 um with 0.5 pF output capacitors
+        - 7.60 / 7.44 / 6.51
+        - 48.3 / 43.8 / 44.2
+        - 0.758 / 0.609 / 0.832
+        - 36.6 / 26.7 / 36.8
+      * - B: preamplifier 60 uA, W 180 um, 26.7 kohm; stage 2 W 60 um, L 0.5 um
+        - 6.96 / 6.94 / 5.81
+        - 39.1 / 37.3 / 33.6
+        - 0.929 / 0.809 / 0.965
+        - 36.3 / 30.2 / 32.4
+      * - C: B with the preamplifier pair at L 0.5 um, stage 2 drop 0.75 V
+        - 6.25 / 6.27 / 4.04
+        - 39.7 / 38.8 / 21.4
+        - 0.984 / 0.915 / 0.999
+        - 39.1 / 35.5 / 21.4
+      * - D: B with stage 2 at W 40 um, L 1 um and 0.7 V
+        - 6.96 / 6.94 / 5.81
+        - 48.3 / 47.0 / 40.0
+        - 0.857 / 0.712 / 0.918
+        - 41.4 / 33.5 / 36.7
+      * - E: D with stage 2 at 45 uA and W 60 um
+        - 6.96 / 6.94 / 5.81
+        - 48.2 / 47.0 / 39.9
+        - 0.811 / 0.678 / 0.878
+        - 39.1 / 31.9 / 35.0
+      * - F (kept): D with both pairs' n-wells on VDD instead of on their tails, and the feedback transmission gate
+        - 7.45 / 7.24 / 7.18
+        - 54.2 / 50.7 / 53.0
+        - 0.892 / 0.749 / 0.927
+        - 48.3 / 38.0 / 49.1
+
+   E shows that the preamplifier's output, loaded by stage 2's gate and its Miller capacitance, is the slow pole, and C that a short preamplifier pair buys speed but loses A1 at ff_hot. In D the pair's VSD in auto-zero, which equals its VSG since gate and drain are joined, was too small at ff_hot for saturation: A1 5.81 there. With the n-wells on VDD the body effect raises the VSG by about 0.14 V at ff_hot, and A1 rises to 7.18 for about 0.1 V less tail VDS (table above). The offset row with D at ff_hot was -0.51 to 0.57 mV (sigma 0.18 mV, 30 samples, full sign-off run of D), outside the 0.5 mV; with F it is -0.393 to 0.417 mV (sigma 0.135 mV). F is kept. A1*A2*s stays at 38.0 to 49.1 against the aim of 60, s is 0.749 at ss_cold against 0.85, and at the crossings s is 0.705 at ff, 125 C, 1.98 V with res and cap high (A1*A2*s 38.9 to 56.0 at the four crossings). The ground macro therefore holds the specification's 0.5 mV and not the 0.30 mV aim, as the plan allows below A1*A2*s of 60, and signoff/pending keeps the settling figures as an open row with these seven sizings as its attempts.
+
+   The settling bench now also prints A1*A2, A1*A2*s and the AZ2 delay counted in the preamplifier's output time constant, taken as the time from the compare switches closing to 63% of the preamplifier's final output step. With time constants of 6.44, 6.50 and 6.56 ns at tt, ss_cold and ff_hot, AZ2 opens 1.25, 1.64 and 1.05 of them after AZ1, and 1.07 to 1.48 at the crossings, against the two of the plan. The same measure gives 1.63 time constants of 5.01 ns for the supply macro at tt (settling bench of signoff/sylis.toml). The residue of the release alone, with no plate step, stays below 0.4 uV at the input at every corner and crossing, so the early AZ2 costs no offset that the bench can see.
+
+Threshold step of sylis_gdac
+   The code bench at tt gives a step of 0.966 mV a code and a worst code error of 0.263 mV, against 0.055 mV in sylis. At the operating point with code 7 the bias block's IB_DAC is 0.963 uA and the turn-round sources 0.981 uA, 1.8% more, through the longer VSD of its output device; sylis_dac's sink, whose drain sits near VDD, gains a few percent more than that, and the unit resistance was set with it. The row is met at 0.263 mV against 0.5 mV; the transient step, 1.6% below the operating point's, is not yet explained.
+
+Rows of the ground macro
+   ``signoff run signoff/sylis_gnd.toml`` ended SIGNOFF PASS on 2026-12-25, every row met and the planted fault caught, in 717 s on eight cores and 4145 CPU s (69.1 CPU-minutes, ``/usr/bin/time``). The trip ratio at code 4 is 0.871 to 1.015, 0.853 to 0.987 and 0.894 to 1.035 at tt, ss_cold and ff_hot (10 samples each). The residual offset at code 0 is -0.318 to 0.330, -0.309 to 0.305 and -0.393 to 0.417 mV (mean -/+ 3 sigma of 30 samples; sigma 0.108, 0.102 and 0.135 mV), so ff_hot keeps 0.083 mV of margin. The latency is 83.2, 81.1 and 85.1 ns, the wake 3.65, 3.70 and 3.60 us, the active current 136.7 uA at tt and the power-down current 0.096 uA at ff_hot. The model, run with the ground macro's own block parameters, trips -0.0003, 0.0463 and 0.0019 mV from the transistors. The function rows make no wrong decision, the worst code error at 27 C is 0.263 mV, the phase margin 98.1, 98.6 and 97.7 degrees, and the stretch rows give no false trip under 50 mV of ground bounce and 83.2, 70.3 and 100.1 uV of input noise. Held where BIASOK first rises (1.515, 1.515 and 1.530 V), the ramp rows give no early READY and no wrong first flag. The same run before the feedback transmission gate was widened (W 1.5 and 4 um) gave -0.377 to 0.397 mV at ff_hot and -0.372 to 0.351 mV at ss_cold.
+
+Stability and the crossings
+   The auto-zero loop's phase margin is 97.7 to 98.6 degrees at the three corners and 96.3 to 98.6 degrees at the four crossings (stability bench, loop gain 8.9 to 10.6). Every bench of the ground macro's own blocks ran once at the four crossings by ``make crossings`` (headroom, settling, release, fbswitch, stability and chain): every tail keeps its 0.15 V, every chain decision is right, and s and A1*A2*s stay short of the plan as above. The ground DAC's threshold at code 4 is 2.995 to 5.206 mV there (chain bench).
+
+
 Open points
 -----------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, which are kept with that macro once it is built. Drawing stage 2, the latch and the DAC added cases 23 to 28. The review of the plan for the offset at every corner and for CI on two cores holds cases 29 to 32, of which case 32 is below. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, whose figures come from signoff/sylis_gnd.toml and its review runs. Drawing stage 2, the latch and the DAC added cases 23 to 28. The review of the plan for the offset at every corner and for CI on two cores holds cases 29 to 32, of which cases 31 and 32 are below. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,31 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - serious for the benches
      - reset_n is made by ``always_comb``, which runs after every process has started. The synthesised netlist is unchanged.
      - the reset test (logic_reset), which counts every output still unknown after reset, and the design notes.
+   * - 18
+     - The ground macro's PMOS pairs, as pfet_01v8, needed about 1.09 V of VSG at ss, -40 C, which left 0.10 V of tail headroom at 1.62 V.
+     - serious
+     - Both pairs of the ground chain are pfet_01v8_lvt (L 1 um) in their own n-wells tied to VDD; the tails stay pfet_01v8. The feedback switches are transmission gates, since the NMOS alone had 400 kohm at ff, 125 C, 1.62 V.
+     - the headroom review run of signoff/sylis_gnd.toml at every corner (``make review``) and at the four crossings (``make crossings``), which prints the stored level and each tail VDS: at least 0.301 V (preamplifier) and 0.253 V (stage 2); the fbswitch run, at most 1.60 kohm within 0.1 V of the stored level (design notes).
+   * - 19
+     - BIASOK could rise with the ground macro's PMOS tails in triode, since the shared headroom detector copies the NMOS half.
+     - serious
+     - The lvt pairs of case 18. No PMOS replica is ANDed into BIASOK, because the release run finds every tail above 0.15 V where BIASOK rises.
+     - the release review run of benches/gnd at every corner and crossing (at least 0.221 V and 0.171 V where BIASOK rises at 1.443 to 1.536 V) and the project's held ramp rows of signoff/sylis_gnd.toml.
+   * - 20
+     - With the threshold on the p-side plate as in sylis_preamp, the ground macro would flag with no current and stay low at twice the threshold.
+     - serious
+     - sylis_gpreamp takes VTHG to its n-side plate and SNC to its p-side plate.
+     - the chain review run at every corner and crossing (nine decisions right, among them FLAG low at zero drop and high at twice the code 4 threshold; all nine wrong with the fault applied), the function rows of signoff/sylis_gnd.toml, and the planted fault tests/faults/gpreamp_threshold_on_p_plate.patch, which gnd_function_tt catches.
+   * - 21
+     - PMOS pairs about three times as wide as the NMOS ones slow the ground chain's stages, so that s and the offset budget break.
+     - serious
+     - The ground chain is sized on pfet figures: 60 uA in the preamplifier (W 180 um, L 1 um, 26.7 kohm), and stage 2 at 30 uA with W 40 um, L 1 um and 0.5 pF output capacitors, both pairs' n-wells on VDD, from seven sizings run at three corners (design notes). Open in part: s is 0.892, 0.749 and 0.927 at tt, ss_cold and ff_hot and 0.705 at ff, 125 C, 1.98 V with res and cap high, below the 0.85 aimed at, and AZ2 opens 1.05 to 1.64 preamplifier time constants after AZ1 against two; a row of signoff/pending says so. The active current is 136.7 uA at tt.
+     - the settling review run at every corner and crossing, which prints s, A1*A2, A1*A2*s and the AZ2 delay in time constants, and gnd_offset_code0 at every corner.
+   * - 22
+     - The ground macro's extracted rows had no drawn preamplifier, which repeats case 13.
+     - serious
+     - Open: sylis_gpreamp is drawn in the next step with its own analog configuration. Until then a row of signoff/pending says that the ground macro's rows are met on the schematics of its own cells, with the drawn latch extracted.
+     - signoff/pending.
    * - 23
      - Stage 2, the latch and the DAC were simulated from netlists with estimated wiring, so the extracted rows covered one analog block of six, and a clock line over one output of stage 2 or one node of the latch would go unseen.
      - serious
@@ -127,6 +152,11 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - check
      - The offset search, which the offset, stage 2 and latch rows share, starts after two auto-zero cycles instead of four and takes nine steps instead of eleven (8 uV of resolution). Rows, corners and samples are unchanged.
      - the bench CPU record and the CI time in the design notes.
+   * - 31
+     - The ground chain's gain does not reach A1*A2*s of 60: A = (gm/ID) x load drop, with gm/ID about 14 for the PMOS pairs.
+     - serious
+     - Open in part: A1*A2*s is 48.3, 38.0 and 49.1 at tt, ss_cold and ff_hot. The ground macro therefore holds the specification's 0.5 mV, as the plan allows, and not the 0.30 mV aim: -0.318 to 0.330, -0.309 to 0.305 and -0.393 to 0.417 mV at tt, ss_cold and ff_hot with 30 samples a corner.
+     - the settling review run and gnd_offset_code0 at every corner.
    * - 32
      - A clean-clone CI with the offset rows at every corner used 314 CPU-minutes in 44.1 minutes on eight cores, more than two and a half hours on a machine of two cores against CI's 120 minutes. Six configurations ran at once with a worker per core each, and every layout fault reran its row's 30 or 90 mismatch samples.
      - serious

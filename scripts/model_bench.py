@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import subprocess
@@ -19,6 +20,15 @@ NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation
                            r"Timestep too small|no such (command|vector)|is not a valid .* line|"
                            r"^Undefined parameter|Unable to open input file|failed!|"
                            r"^Too (few|many) parameters for subcircuit")
+
+
+# each macro's block benches, preamplifier netlist and limits file
+MACROS = {
+    "sylis": {"benches": "benches/model", "noise": "benches/noise.sp", "preamp": "sylis_preamp",
+              "limits": "sylis.limits.toml"},
+    "sylis_gnd": {"benches": "benches/gnd/model", "noise": "benches/gnd/noise.sp", "preamp": "sylis_gpreamp",
+                  "limits": "sylis_gnd.limits.toml"},
+}
 
 
 class BenchError(Exception):
@@ -61,7 +71,7 @@ def ngspice(folder, name, text):
     return output
 
 
-def block_parameters(folder, header, netlist, corner, temp_c):
+def block_parameters(folder, header, netlist, corner, temp_c, macro):
     """Every model parameter from the block runs at this corner."""
     header_text = header.read_text()
     other_c = temp_c + SLOPE_SPAN_K if temp_c + SLOPE_SPAN_K <= TEMP_MAX_C else temp_c - SLOPE_SPAN_K
@@ -70,26 +80,26 @@ def block_parameters(folder, header, netlist, corner, temp_c):
 
     # threshold step at two temperatures, and bias start
     dac_names = ("pd_fall_s", "biasok_rise_s", "tap_v")
-    dac = model_params.read_figures(ngspice(folder, "dac", deck("benches/model/dac.sp", header, netlist)), dac_names)
+    dac = model_params.read_figures(ngspice(folder, "dac", deck(f"{macro['benches']}/dac.sp", header, netlist)), dac_names)
     dac_other = model_params.read_figures(
-        ngspice(folder, "dac_shifted", deck("benches/model/dac.sp", shifted, netlist)), dac_names)
+        ngspice(folder, "dac_shifted", deck(f"{macro['benches']}/dac.sp", shifted, netlist)), dac_names)
     step = model_params.dac_step(dac["tap_v"])
     step_other = model_params.dac_step(dac_other["tap_v"])
 
     # residual offset and phase timing of the comparator chain
     chain_names = ("offset_mv", "phase_fall_s", "compare_on_s", "lclk_rise_s", "latch_clock_s")
-    chain = model_params.read_figures(ngspice(folder, "chain", deck("benches/model/chain.sp", header, netlist)),
+    chain = model_params.read_figures(ngspice(folder, "chain", deck(f"{macro['benches']}/chain.sp", header, netlist)),
                                       chain_names)
     compare_delay, decision_delay = model_params.compare_window(
         chain["phase_fall_s"], chain["compare_on_s"], chain["lclk_rise_s"], chain["latch_clock_s"])
 
     # input noise estimate, as the noise bench makes it
-    noise_log = ngspice(folder, "noise", deck("benches/noise.sp", header, netlist))
+    noise_log = ngspice(folder, "noise", deck(macro["noise"], header, netlist))
     try:
         sampled, density = noise_post.read_figures(noise_log.split("\n"))
         capacitance = noise_post.input_capacitance(
-            (ROOT / "spice" / "sylis_preamp.spice").read_text(),
-            noise_post.cap_corner(corner, ROOT / "signoff" / "sylis.limits.toml"))
+            (ROOT / "spice" / f"{macro['preamp']}.spice").read_text(),
+            noise_post.cap_corner(corner, ROOT / "signoff" / macro["limits"]))
     except noise_post.NoiseError as error:
         raise BenchError(f"noise: {error}")
 
@@ -124,6 +134,9 @@ def model_search(folder, parameters, temp_c, mode, code=TRIP_CODE):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="model parameters from block runs, and the model's trip point")
+    parser.add_argument("--macro", choices=sorted(MACROS), default="sylis")
+    macro = MACROS[parser.parse_args().macro]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -134,13 +147,13 @@ def main():
         sys.exit(f"model_bench: signoff's environment is incomplete: {error}")
 
     try:
-        parameters = block_parameters(folder, header, netlist, corner, temp_c)
+        parameters = block_parameters(folder, header, netlist, corner, temp_c, macro)
         path = folder / "model_params.txt"
         path.write_text(model_params.format_parameters(parameters, f"block runs at {corner}"))
         model = model_search(folder, path, temp_c, "trip")
         latency = model_search(folder, path, temp_c, "latency")
         transistors = model_params.read_figures(
-            ngspice(folder, "trip", deck("benches/model/trip.sp", header, netlist)), ("trip_mv",))["trip_mv"] * 1e-3
+            ngspice(folder, "trip", deck(f"{macro['benches']}/trip.sp", header, netlist)), ("trip_mv",))["trip_mv"] * 1e-3
     except (BenchError, model_params.ParameterError, OSError) as error:
         sys.exit(f"model_bench: {error}")
 

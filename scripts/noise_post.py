@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -12,6 +13,8 @@ MIM_DENSITY = {"nom": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
 TAU = 4e-9
 FIGURE = re.compile(r"^(sampled_uv|density_nv)\s*=\s*(\S+)\s*$")
 CAPACITOR = re.compile(r"^xcinp\s.*\bw=([0-9.eE+-]+)\s+l=([0-9.eE+-]+)")
+# each macro's preamplifier netlist and the limits file that holds its corners
+MACROS = {"sylis": ("sylis_preamp", "sylis.limits.toml"), "sylis_gnd": ("sylis_gpreamp", "sylis_gnd.limits.toml")}
 
 
 class NoiseError(Exception):
@@ -71,6 +74,10 @@ def cap_corner(name, limits):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="input noise from the noise bench's figures")
+    parser.add_argument("--macro", choices=sorted(MACROS), default="sylis")
+    arguments = parser.parse_args()
+    preamp, limits = MACROS[arguments.macro]
     root = Path(__file__).resolve().parent.parent
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -79,14 +86,14 @@ def main():
     except KeyError as missing:
         sys.exit(f"noise_post: {missing} is not set")
     log = Path(folder) / "run.log"
-    netlist = root / "spice" / "sylis_preamp.spice"
+    netlist = root / "spice" / f"{preamp}.spice"
     try:
         for path in (log, netlist):
             if not path.is_file():
                 raise NoiseError(f"no {path}")
         sampled, density = read_figures(log.read_text(errors="replace").split("\n"))
         capacitance = input_capacitance(netlist.read_text(),
-                                        cap_corner(corner, root / "signoff" / "sylis.limits.toml"))
+                                        cap_corner(corner, root / "signoff" / limits))
     except NoiseError as error:
         sys.exit(f"noise_post: {error}")
     ktc = ktc_uv(capacitance, temp_c)

@@ -1,40 +1,7 @@
 .subckt sylis VDD VSS SENSE_P SENSE_N CLK PD CODE0 CODE1 CODE2 FLAG READY
+* the supply monitor: its core and the shared sequencer (sylis_control.spice)
 
 xcore VDD VSS SENSE_P SENSE_N PD CODE0 CODE1 CODE2 PHASE LCLK DEC BIASOK sylis_core
-
-* sequencer inputs
-xin_clk CLK VSS VSS VDD VDD clk_in sky130_fd_sc_hd__buf_1
-xin_pd PD VSS VSS VDD VDD pd_in sky130_fd_sc_hd__buf_1
-xin_biasok BIASOK VSS VSS VDD VDD biasok_in sky130_fd_sc_hd__buf_1
-xin_dec DEC VSS VSS VDD VDD dec_in sky130_fd_sc_hd__buf_1
-cw_clk_in clk_in VSS 2f
-cw_pd_in pd_in VSS 2f
-cw_biasok_in biasok_in VSS 2f
-cw_dec_in dec_in VSS 2f
-
-* sequencer
-abridge_in [dec_in biasok_in pd_in clk_in] [dec_d biasok_d pd_d clk_d] sylis_seq_adc
-aseq [dec_d biasok_d pd_d clk_d] [ready_d flag_d lclk_d phase_d] sylis_seq_cosim
-abridge_out [ready_d flag_d lclk_d phase_d] [ready_a flag_a lclk_a phase_a] sylis_seq_dac
-
-* XSPICE delays default to 1 ns, which would shift every edge of the run against CLK
-.model sylis_seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model sylis_seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model sylis_seq_cosim d_cosim simulation="ivlng" delay=10p
-+ sim_args=["$ROOT/build/rtl/sylis_seq_cosim.vvp"]
-
-* sequencer outputs
-xout_phase phase_a VSS VSS VDD VDD PHASE sky130_fd_sc_hd__buf_2
-xout_lclk lclk_a VSS VSS VDD VDD LCLK sky130_fd_sc_hd__buf_2
-* FLAG and READY are forced low while BIASOK is low, because below about 1 V the
-* sequencer's nodes sit near mid-supply, while BIASOK is held low by the bias block
-xout_biasok BIASOK VSS VSS VDD VDD biasok_n sky130_fd_sc_hd__inv_1
-xout_flag_n flag_a VSS VSS VDD VDD flag_n sky130_fd_sc_hd__inv_1
-xout_ready_n ready_a VSS VSS VDD VDD ready_n sky130_fd_sc_hd__inv_1
-xout_flag flag_n biasok_n VSS VSS VDD VDD FLAG sky130_fd_sc_hd__nor2_4
-xout_ready ready_n biasok_n VSS VSS VDD VDD READY sky130_fd_sc_hd__nor2_4
-cw_biasok_n biasok_n VSS 2f
-cw_phase PHASE VSS 5f
-cw_lclk LCLK VSS 5f
+xcontrol VDD VSS CLK PD DEC BIASOK PHASE LCLK FLAG READY sylis_control
 
 .ends sylis

@@ -39,3 +39,19 @@ def test_ngspice_error_lines():
     assert model_bench.NGSPICE_ERROR.search("doAnalyses: TRAN:  Timestep too small; time = 1e-07")
     assert model_bench.NGSPICE_ERROR.search("meas tran phase_fall_s when v(phase)=0.9 fall=3 failed!")
     assert not model_bench.NGSPICE_ERROR.search("offset_mv = 0.012")
+
+
+def test_each_macro_has_its_block_benches():
+    for name, macro in model_bench.MACROS.items():
+        for bench in ("dac", "chain", "trip"):
+            assert (model_bench.ROOT / macro["benches"] / f"{bench}.sp").is_file(), (name, bench)
+        assert (model_bench.ROOT / macro["noise"]).is_file()
+        assert (model_bench.ROOT / "spice" / f"{macro['preamp']}.spice").is_file()
+        assert (model_bench.ROOT / "signoff" / macro["limits"]).is_file()
+
+
+def test_ground_macro_decks_hold_its_core():
+    text = model_bench.deck(f"{model_bench.MACROS['sylis_gnd']['benches']}/trip.sp",
+                            Path("/run/header.spice"), Path("/run/cells.spice"))
+    assert "sylis_gcore.spice" in text and "gstrap.inc" in text
+    assert "sylis_core.spice" not in text

@@ -46,3 +46,12 @@ def test_figures_read_and_missing_or_garbled_fail():
         noise_post.read_figures(["sampled_uv = eighty", "density_nv = 9.5"])
     with pytest.raises(noise_post.NoiseError):
         noise_post.read_figures(["sampled_uv = -1", "density_nv = 9.5"])
+
+
+def test_each_macro_reads_its_own_preamplifier():
+    root = Path(__file__).resolve().parent.parent
+    for preamp, limits in noise_post.MACROS.values():
+        netlist = (root / "spice" / f"{preamp}.spice").read_text()
+        # 27.4 um square MIM at 2 fF/um^2 is 1.5 pF at the nominal corner
+        assert noise_post.input_capacitance(netlist, "nom") == pytest.approx(1.5e-12, rel=0.01)
+        assert noise_post.cap_corner("ss_cold", root / "signoff" / limits) == "high"

@@ -1,6 +1,6 @@
 .control
 set num_threads=1
-save v(dec) v(pad) v(core) v(supply)
+save v(dec) v(sdrop) v(supply)
 let period = 50n
 
 * two cycles of auto-zero before the search
@@ -26,7 +26,7 @@ while step < 9
   stop when time > $&tnext
   resume
   let n = length(time)
-  let drop = v(pad)[n-1] - v(core)[n-1]
+  let drop = v(sdrop)[n-1]
   if v(dec)[n-1] > half
     let hi = current
     let drop_hi = drop

@@ -13,7 +13,7 @@ while step < steps
   stop when time > $&tnext
   resume
   let n = length(time)
-  let drop = v(pad)[n-1] - v(core)[n-1]
+  let drop = v(sdrop)[n-1]
   let rstrap = drop/current
   if v(flag)[n-1] > half
     let hi = current

@@ -1,4 +1,4 @@
-* met5 strap, 1 ohm at 27 C, and the core rail it feeds
+* met5 supply strap, 1 ohm at 27 C, and the core rail it feeds
 rstrap pad core sky130_fd_pr__res_generic_m5 w=20 l=724
 ccore core 0 200p
 
@@ -15,6 +15,7 @@ visense pad sense_line 0
 rsp sense_line sense_p 2
 rsn core sense_n 2
 
-* temperature sensor, 1 V plus 10 mV/K above 27 C
-itemp 0 tsense 1
-rtemp tsense 0 1 tc1=0.01
+* strap drop as the benches read it, pad end above core end
+edrop sdrop 0 pad core 1
+
+.include tsense.inc

@@ -31,17 +31,8 @@ vcmp_g cmp_g 0 0
 xpre pad 0 pd pad vth snp ib_pre az1 az1_b sense_g cmp_g out_p out_n sylis_preamp
 
 .control
-set num_threads=1
-save pad vth pd biasok
-tran 2n 3u 0 5n
-let half = v(pad)[0]/2
-meas tran pd_fall_s when v(pd)=half fall=1
-meas tran biasok_rise_s when v(biasok)=half rise=1
-* the difference is taken before printing, which keeps its digits
-let tap_drop = v(pad) - v(vth)
-meas tran tap_v find tap_drop at=2.99u
-echo "pd_fall_s = $&pd_fall_s"
-echo "biasok_rise_s = $&biasok_rise_s"
-echo "tap_v = $&tap_v"
+set tap_hi = pad
+set tap_lo = vth
 .endc
+.include $ROOT/benches/lib/model_dac.ctl
 .end

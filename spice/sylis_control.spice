@@ -1,6 +1,7 @@
-.subckt sylis_gl VDD VSS SENSE_P SENSE_N CLK PD CODE0 CODE1 CODE2 FLAG READY
-
-xcore VDD VSS SENSE_P SENSE_N PD CODE0 CODE1 CODE2 PHASE LCLK DEC BIASOK sylis_core
+.subckt sylis_control VDD VSS CLK PD DEC BIASOK PHASE LCLK FLAG READY
+* the sequencer with its input buffers and output gating, shared by sylis and sylis_gnd;
+* sylis_seq_view is the sequencer in d_cosim (sylis_seq_cosim.spice) or as kit cells
+* (sylis_seq_gl.spice), whichever file the bench includes
 
 * sequencer inputs
 xin_clk CLK VSS VSS VDD VDD clk_in sky130_fd_sc_hd__buf_1
@@ -13,11 +14,7 @@ cw_biasok_in biasok_in VSS 2f
 cw_dec_in dec_in VSS 2f
 
 * sequencer
-xseq clk_in pd_in biasok_in dec_in phase_a lclk_a flag_a ready_a VDD VSS sylis_seq_cells
-cw_phase_a phase_a VSS 2f
-cw_lclk_a lclk_a VSS 2f
-cw_flag_a flag_a VSS 2f
-cw_ready_a ready_a VSS 2f
+xseq clk_in pd_in biasok_in dec_in phase_a lclk_a flag_a ready_a VDD VSS sylis_seq_view
 
 * sequencer outputs
 xout_phase phase_a VSS VSS VDD VDD PHASE sky130_fd_sc_hd__buf_2
@@ -33,4 +30,4 @@ cw_biasok_n biasok_n VSS 2f
 cw_phase PHASE VSS 5f
 cw_lclk LCLK VSS 5f
 
-.ends sylis_gl
+.ends sylis_control

@@ -1,0 +1,20 @@
+sylis_gnd trip point at code 4 and flag over a ground strap ramp
+.param code0=0 code1=0 code2=1
+.include $ROOT/spice/sylis_gcore.spice
+.include $ROOT/spice/sylis_gnd.spice
+.include $ROOT/spice/sylis_control.spice
+.include $ROOT/spice/sylis_seq_cosim.spice
+.include $ROOT/benches/lib/gsupply.inc
+.include $ROOT/benches/lib/gstrap.inc
+.include $ROOT/benches/lib/macro.inc
+.include $ROOT/benches/lib/pins.inc
+xdut vdd_m vss_m sense_r sense_c clk pd code0 code1 code2 flag ready sylis_gnd
+
+.control
+set num_threads=1
+save v(flag) v(ready) v(sdrop) v(tsense) v(supply)
+let tstop = 12u
+let max_step = 2n
+.endc
+.include $ROOT/benches/lib/trip.ctl
+.end
