@@ -1,42 +1,42 @@
 Bench CPU time
 ==============
 
-CI must end within its 120 minutes on a machine of two cores, so the whole of ``.ci/run`` is held to 200 CPU-minutes, the user plus system time of all its processes, and to 150 CPU-minutes with the configurations of the supply macro alone. ``.ci/run`` prints its elapsed time and that CPU time as its last line, from bash's ``times``. ``make signoff`` runs the configurations one at a time, the longest first, each with ``-j`` set to the number of cores, so no more simulations run at once than there are cores. OpenROAD in the flow bench runs on one thread. The analysis time that ngspice prints is read from each run's log. Under a load of more runs than cores it follows elapsed time and is not a CPU time, and even with one run a core it is only close to one. The CPU times below come from ``/usr/bin/time`` or from ``times``.
+CI must end within its 120 minutes on a machine of two cores, so the whole of ``.ci/run`` is held to 200 CPU-minutes, the user plus system time of all its processes, and to 150 CPU-minutes with the configurations of the supply macro alone. With the ground macro's configuration, CI on eight cores is also held to 30 minutes. ``.ci/run`` prints its elapsed time and that CPU time as its last line, from bash's ``times``. ``make signoff`` runs the configurations one at a time, the longest first, each with ``-j`` set to the number of cores, so no more simulations run at once than there are cores. OpenROAD in the flow bench runs on one thread. The analysis time that ngspice prints is read from each run's log. Under a load of more runs than cores it follows elapsed time and is not a CPU time, and even with one run a core it is only close to one. The CPU times below come from ``/usr/bin/time`` or from ``times``.
 
 Clean-clone CI run
 ------------------
 
-The clean-clone ``.ci/run`` of commit e111227 on 2026-12-25, on eight cores with an empty HOME, took 1212 s (20.2 minutes) and 7493 CPU s (124.9 CPU-minutes), as its last line printed. Every configuration kept its verdict and every planted fault was caught. The two runs before it, of commits 849597d and 7fad8d7, took 19.4 and 20.5 minutes and 122.0 and 124.9 CPU-minutes. The runs of the same benches differ by about 5% in CPU time from one CI run to the next on this machine. The clean-clone CI run of commit 3dc1c44 with the offset rows at every corner had used 314 CPU-minutes in 44.1 minutes (architecture, section "Benches and CPU").
+The clean-clone ``.ci/run`` of commit 6e5149a on 2026-12-25, on eight cores with an empty HOME, took 1824 s (30.4 minutes) and 10855 CPU s (180.9 CPU-minutes), as its last line printed. It is the first with the ground macro built: every configuration ended SIGNOFF PASS and every planted fault was caught, and signoff/pending held the ground macro's two open rows. The run of signoff/sylis_gnd.toml alone, at the same sources, took 717 s and 4145 CPU s (69.1 CPU-minutes) under ``/usr/bin/time`` on 2026-12-25. The clean-clone run of commit e111227, before the ground macro was built, took 1212 s (20.2 minutes) and 7493 CPU s (124.9 CPU-minutes); the two runs before it, of commits 849597d and 7fad8d7, took 19.4 and 20.5 minutes and 122.0 and 124.9 CPU-minutes. The runs of the same benches differ by about 5% in CPU time from one CI run to the next on this machine. The clean-clone CI run of commit 3dc1c44 with the offset rows at every corner had used 314 CPU-minutes in 44.1 minutes (architecture, section "Benches and CPU").
 
 .. list-table::
    :header-rows: 1
 
-   * - Step of ``.ci/run``
+   * - Step of ``.ci/run``, commit 6e5149a
      - Elapsed s
      - ngspice analysis s, all runs
    * - installs, sequencer, layouts, Python tests and the main job
-     - 43
+     - 40
      - 30
    * - signoff/sylis.toml
-     - 827
-     - 5112 in its spec check
-   * - signoff/sylis_preamp.toml
-     - 92
-     - 478
-   * - signoff/sylis_stage2.toml
-     - 104
-     - 544
-   * - signoff/sylis_latch.toml
-     - 104
-     - 528
-   * - signoff/sylis_dac.toml
-     - 41
-     - 17
+     - 716
+     - 4511 in its spec check
    * - signoff/sylis_gnd.toml
-     - 1
-     - none, every row pending
+     - 728
+     - 3879 in its spec check
+   * - signoff/sylis_preamp.toml
+     - 80
+     - 408
+   * - signoff/sylis_stage2.toml
+     - 121
+     - 593
+   * - signoff/sylis_latch.toml
+     - 102
+     - 506
+   * - signoff/sylis_dac.toml
+     - 37
+     - 13
 
-In the first of these runs the six ramp runs were the last still running in the spec check of signoff/sylis.toml, with the other cores idle. The longest took 284 s of analysis time in the run of e111227. The order of the runs within a configuration is signoff's.
+The 30.4 minutes are 0.4 minutes over the 30 minutes held for eight cores, while the CPU time keeps 19 CPU-minutes below the 200. Most of the excess is a tail: in both macros' spec checks the ramp runs, the project's own rows, start last, after the locked rows, and run for 200 to 270 s of analysis time each with the other cores idle (ground macro: started 390 to 424 s into its spec check of 650 s). The order of the runs within a configuration is signoff's. The ramp bench therefore now steps at most 1 ns instead of 0.5 ns, with the gear integration that its decks set. On copies of the two versions run side by side, four runs at once on the idle machine, a ground ramp run at tt held where BIASOK rises took 177 CPU s against 242, and a supply one at ss_cold 197 against 254 (``/usr/bin/time``). All nine ramp runs of CI, and the 21 runs of ``make ramp-sweep`` held at 1.0 to 1.6 V at the three corners, gave the same verdicts, BIASOK levels, READY times to four digits and 67 wake cycles as with 0.5 ns (design notes, held-supply sweep). The CI run after the change is recorded below.
 
 Runs measured alone
 -------------------
@@ -202,6 +202,12 @@ Each change was run before and after at one corner. The figures moved by less th
      - 18.9, 8.4, eight runs at once
      - 90
      - none
+   * - ramp bench steps of at most 1 ns instead of 0.5 ns, gear integration
+     - tt (ground macro), ss_cold (supply macro), held where BIASOK rises
+     - READY at 6.401 and 6.351 us, 67 wake cycles, both before and after
+     - 242 and 254, 177 and 197
+     - 9
+     - about 9
    * - latency bench steps of at most 2 ns, not kept
      - ff_hot
      - latency 83.03, 84.94 ns
@@ -214,7 +220,7 @@ Each layout fault of the preamplifier, stage 2 and the latch reran its row's 90,
 Benches in the CI run
 ---------------------
 
-The tables give ngspice's analysis time of every run in the clean-clone CI run above, with one run a core, as ``python3 scripts/bench_cpu.py build/signoff/NAME/spec`` prints it. A command bench is counted by the ngspice runs that it makes. The logic bench (Icarus) and the flow bench (OpenROAD) make none.
+The tables give ngspice's analysis time of every run in the clean-clone CI run of commit 6e5149a, with one run a core, as ``python3 scripts/bench_cpu.py build/signoff/NAME/spec`` prints it. A command bench is counted by the ngspice runs that it makes. The logic bench (Icarus) and the flow bench (OpenROAD) make none.
 
 signoff/sylis.toml
 ~~~~~~~~~~~~~~~~~~
@@ -228,67 +234,130 @@ signoff/sylis.toml
      - CPU s, longest run
    * - active
      - 1
-     - 38.1
-     - 38.1
+     - 48.3
+     - 48.3
    * - codes
      - 1
-     - 50.3
-     - 50.3
+     - 39.9
+     - 39.9
    * - flow
      - 1
      - no ngspice run
      -
    * - latency
      - 3
-     - 153.0
-     - 54.0
+     - 160.7
+     - 57.3
    * - logic
      - 1
      - no ngspice run
      -
    * - model
      - 3
-     - 163.1
-     - 56.1
+     - 131.5
+     - 44.5
    * - noise
      - 3
-     - 2.0
-     - 0.9
+     - 1.8
+     - 0.8
    * - offset
      - 90
-     - 1651.9
-     - 24.3
+     - 1615.2
+     - 25.7
    * - powerdown
      - 1
-     - 22.2
-     - 22.2
+     - 38.1
+     - 38.1
    * - ramp
      - 6
-     - 1510.2
-     - 284.4
+     - 1291.5
+     - 237.1
    * - ripple
      - 3
-     - 163.2
-     - 56.4
+     - 131.0
+     - 46.6
    * - stability
      - 3
-     - 1.5
-     - 0.6
+     - 1.9
+     - 0.8
    * - startup
      - 3
-     - 2.6
-     - 1.1
+     - 2.5
+     - 1.0
    * - trip
      - 30
-     - 1212.9
-     - 46.5
+     - 907.5
+     - 38.8
    * - wake
      - 3
-     - 141.4
-     - 48.5
+     - 141.1
+     - 49.2
    * - all
      - 152
-     - 5112
+     - 4511
+     -
+
+signoff/sylis_gnd.toml
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s, all runs
+     - CPU s, longest run
+   * - active
+     - 1
+     - 38.4
+     - 38.4
+   * - codes
+     - 1
+     - 39.5
+     - 39.5
+   * - latency
+     - 3
+     - 161.2
+     - 59.9
+   * - model
+     - 3
+     - 139.3
+     - 47.3
+   * - noise
+     - 3
+     - 1.8
+     - 0.7
+   * - offset
+     - 90
+     - 1519.8
+     - 21.1
+   * - powerdown
+     - 1
+     - 30.3
+     - 30.3
+   * - ramp
+     - 3
+     - 760.0
+     - 270.8
+   * - ripple
+     - 3
+     - 144.7
+     - 51.6
+   * - stability
+     - 3
+     - 2.0
+     - 0.7
+   * - trip
+     - 30
+     - 889.9
+     - 34.2
+   * - wake
+     - 3
+     - 152.1
+     - 53.9
+   * - all
+     - 144
+     - 3879
      -
 
 signoff/sylis_preamp.toml
@@ -303,11 +372,11 @@ signoff/sylis_preamp.toml
      - CPU s, longest run
    * - preamp
      - 93
-     - 478.5
-     - 6.8
+     - 407.8
+     - 6.6
    * - all
      - 93
-     - 478
+     - 408
      -
 
 signoff/sylis_stage2.toml
@@ -322,11 +391,11 @@ signoff/sylis_stage2.toml
      - CPU s, longest run
    * - stage2
      - 33
-     - 544.4
-     - 23.4
+     - 592.5
+     - 25.8
    * - all
      - 33
-     - 544
+     - 593
      -
 
 signoff/sylis_latch.toml
@@ -341,11 +410,11 @@ signoff/sylis_latch.toml
      - CPU s, longest run
    * - latch
      - 33
-     - 527.8
-     - 19.0
+     - 505.7
+     - 21.3
    * - all
      - 33
-     - 528
+     - 506
      -
 
 signoff/sylis_dac.toml
@@ -360,9 +429,9 @@ signoff/sylis_dac.toml
      - CPU s, longest run
    * - dac
      - 1
-     - 16.7
-     - 16.7
+     - 12.9
+     - 12.9
    * - all
      - 1
-     - 17
+     - 13
      -

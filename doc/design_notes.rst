@@ -397,7 +397,7 @@ BIASOK also waits for a supply detector in sylis_bias. Four of the reference's P
 The figures come from the release bench (``signoff sim signoff/sylis.toml release --corner C --samples 0``), and the last two from the same bench on a scratch configuration with those corners. The highest release, 1.536 V, lies 84 mV below the lowest supply. Before the change BIASOK rose when the start-up finished, at 1.13, 1.24 and 1.03 V (tt, ss_cold, ff_hot), with the reference at about 30% of its final value, and the phase generator left 2.7 ns of compare at ss_cold and 1.3 V. With the supply held where BIASOK now first rises, the ramp bench gives correct flags at 1.515, 1.500 and 1.515 V (``--at hold=1``), and the phase generator leaves 9.3 ns of compare at ss_cold and 1.5 V. On the plain ramp READY rises with correct flags at every corner, at ff_hot with 1.62 V and with the passives crossed at 1.62 V.
 
 Held-supply sweep
-   ``make ramp-sweep`` ramps VDD from 0 with PD low to a level between 1.0 and 1.6 V and holds it there. The table was printed by ``make ramp-table`` from the 21 runs of 2026-12-24 on the schematic preamplifier. A level passes when READY stays low for the whole run, or when every flag is correct.
+   ``make ramp-sweep`` ramps VDD from 0 with PD low to a level between 1.0 and 1.6 V and holds it there. The table was printed by ``make ramp-table`` from the 21 runs of 2026-12-24 on the schematic preamplifier. A level passes when READY stays low for the whole run, or when every flag is correct. The sweep was run again on 2026-12-25 at commit 6e5149a with the ramp bench's largest step raised from 0.5 to 1 ns (gear integration): every level gave the same result, READY low up to 1.4 V at every corner, including ss_cold at 1.0 V, and correct flags after 67 cycles at 1.5 and 1.6 V.
 
    .. list-table::
       :header-rows: 1

@@ -26,10 +26,11 @@ let checks = 0
 let last = floor((tstop - tnext)/step)
 let is_ready = 0
 
-* 0.5 ns steps, because with 1 ns steps the counter flops race and the wake count comes
-* out wrong, below 1.3 V and in one run at 1.5 V
+* steps of at most 1 ns with gear integration (set by the deck); with trapezoidal steps of
+* 1 ns the counter flops raced and the wake count came out wrong, below 1.3 V and in one run
+* at 1.5 V
 stop when time > $&tnext
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 1n
 
 * every 0.1 us until READY and BIASOK are both high
 let frozen = 0
