@@ -6,37 +6,45 @@ CI must end within its 120 minutes on a machine of two cores, so the whole of ``
 Clean-clone CI run
 ------------------
 
-The clean-clone ``.ci/run`` of commit 6e5149a on 2026-12-25, on eight cores with an empty HOME, took 1824 s (30.4 minutes) and 10855 CPU s (180.9 CPU-minutes), as its last line printed. It is the first with the ground macro built: every configuration ended SIGNOFF PASS and every planted fault was caught, and signoff/pending held the ground macro's two open rows. The run of signoff/sylis_gnd.toml alone, at the same sources, took 717 s and 4145 CPU s (69.1 CPU-minutes) under ``/usr/bin/time`` on 2026-12-25. The clean-clone run of commit e111227, before the ground macro was built, took 1212 s (20.2 minutes) and 7493 CPU s (124.9 CPU-minutes); the two runs before it, of commits 849597d and 7fad8d7, took 19.4 and 20.5 minutes and 122.0 and 124.9 CPU-minutes. The runs of the same benches differ by about 5% in CPU time from one CI run to the next on this machine. The clean-clone CI run of commit 3dc1c44 with the offset rows at every corner had used 314 CPU-minutes in 44.1 minutes (architecture, section "Benches and CPU").
+The clean-clone ``.ci/run`` of commit e4c5d2b on 2026-12-25, on eight cores with an empty HOME, took 1604 s (26.7 minutes) and 9926 CPU s (165.4 CPU-minutes), as its last line printed. Every configuration ended SIGNOFF PASS, every planted fault was caught, and signoff/pending held the ground macro's two open rows. The run before it, of commit 6e5149a, the first with the ground macro built, took 1824 s (30.4 minutes) and 10855 CPU s (180.9 CPU-minutes) with the same figures in every row; the change between them is the ramp bench's step, below. The run of signoff/sylis_gnd.toml alone at commit 6e5149a took 717 s and 4145 CPU s (69.1 CPU-minutes) under ``/usr/bin/time``. The clean-clone run of commit e111227, before the ground macro was built, took 1212 s (20.2 minutes) and 7493 CPU s (124.9 CPU-minutes); the two runs before it, of commits 849597d and 7fad8d7, took 19.4 and 20.5 minutes and 122.0 and 124.9 CPU-minutes. The runs of the same benches differ by about 5% in CPU time from one CI run to the next on this machine. The clean-clone CI run of commit 3dc1c44 with the offset rows at every corner had used 314 CPU-minutes in 44.1 minutes (architecture, section "Benches and CPU").
 
 .. list-table::
    :header-rows: 1
 
-   * - Step of ``.ci/run``, commit 6e5149a
-     - Elapsed s
-     - ngspice analysis s, all runs
+   * - Step of ``.ci/run``
+     - Elapsed s, e4c5d2b
+     - Elapsed s, 6e5149a
+     - ngspice analysis s, all runs, e4c5d2b
    * - installs, sequencer, layouts, Python tests and the main job
+     - 52
      - 40
      - 30
    * - signoff/sylis.toml
+     - 674
      - 716
-     - 4511 in its spec check
+     - 4259 in its spec check
    * - signoff/sylis_gnd.toml
+     - 596
      - 728
-     - 3879 in its spec check
+     - 3510 in its spec check
    * - signoff/sylis_preamp.toml
+     - 63
      - 80
-     - 408
+     - 327
    * - signoff/sylis_stage2.toml
+     - 88
      - 121
-     - 593
+     - 453
    * - signoff/sylis_latch.toml
+     - 97
      - 102
-     - 506
+     - 479
    * - signoff/sylis_dac.toml
+     - 34
      - 37
      - 13
 
-The 30.4 minutes are 0.4 minutes over the 30 minutes held for eight cores, while the CPU time keeps 19 CPU-minutes below the 200. Most of the excess is a tail: in both macros' spec checks the ramp runs, the project's own rows, start last, after the locked rows, and run for 200 to 270 s of analysis time each with the other cores idle (ground macro: started 390 to 424 s into its spec check of 650 s). The order of the runs within a configuration is signoff's. The ramp bench therefore now steps at most 1 ns instead of 0.5 ns, with the gear integration that its decks set. On copies of the two versions run side by side, four runs at once on the idle machine, a ground ramp run at tt held where BIASOK rises took 177 CPU s against 242, and a supply one at ss_cold 197 against 254 (``/usr/bin/time``). All nine ramp runs of CI, and the 21 runs of ``make ramp-sweep`` held at 1.0 to 1.6 V at the three corners, gave the same verdicts, BIASOK levels, READY times to four digits and 67 wake cycles as with 0.5 ns (design notes, held-supply sweep). The CI run after the change is recorded below.
+In the run of 6e5149a the 30.4 minutes were 0.4 minutes over the 30 minutes held for eight cores. Most of the excess was a tail: in both macros' spec checks the ramp runs, the project's own rows, start last, after the locked rows, and ran for 195 to 271 s of analysis time each with the other cores idle (ground macro: started 390 to 424 s into its spec check of 650 s). The order of the runs within a configuration is signoff's. The ramp bench therefore now steps at most 1 ns instead of 0.5 ns, with the gear integration that its decks set. On copies of the two versions run side by side, four runs at once on the idle machine, a ground ramp run at tt held where BIASOK rises took 177 CPU s against 242, and a supply one at ss_cold 197 against 254 (``/usr/bin/time``). All nine ramp runs of CI, and the 21 runs of ``make ramp-sweep`` held at 1.0 to 1.6 V at the three corners, gave the same verdicts, BIASOK levels, READY times to four digits and 67 wake cycles as with 0.5 ns (design notes, held-supply sweep). The CI run of e4c5d2b, after the change, took 158 s of analysis time for its longest ground ramp run and 189 s for its longest supply one.
 
 Runs measured alone
 -------------------
@@ -220,7 +228,7 @@ Each layout fault of the preamplifier, stage 2 and the latch reran its row's 90,
 Benches in the CI run
 ---------------------
 
-The tables give ngspice's analysis time of every run in the clean-clone CI run of commit 6e5149a, with one run a core, as ``python3 scripts/bench_cpu.py build/signoff/NAME/spec`` prints it. A command bench is counted by the ngspice runs that it makes. The logic bench (Icarus) and the flow bench (OpenROAD) make none.
+The tables give ngspice's analysis time of every run in the clean-clone CI run of commit e4c5d2b, with one run a core, as ``python3 scripts/bench_cpu.py build/signoff/NAME/spec`` prints it. A command bench is counted by the ngspice runs that it makes. The logic bench (Icarus) and the flow bench (OpenROAD) make none.
 
 signoff/sylis.toml
 ~~~~~~~~~~~~~~~~~~
@@ -234,67 +242,67 @@ signoff/sylis.toml
      - CPU s, longest run
    * - active
      - 1
-     - 48.3
-     - 48.3
+     - 41.5
+     - 41.5
    * - codes
      - 1
-     - 39.9
-     - 39.9
+     - 39.1
+     - 39.1
    * - flow
      - 1
      - no ngspice run
      -
    * - latency
      - 3
-     - 160.7
-     - 57.3
+     - 158.2
+     - 54.4
    * - logic
      - 1
      - no ngspice run
      -
    * - model
      - 3
-     - 131.5
-     - 44.5
+     - 132.4
+     - 45.6
    * - noise
      - 3
      - 1.8
-     - 0.8
+     - 0.7
    * - offset
      - 90
-     - 1615.2
-     - 25.7
+     - 1607.6
+     - 25.0
    * - powerdown
      - 1
-     - 38.1
-     - 38.1
+     - 23.5
+     - 23.5
    * - ramp
      - 6
-     - 1291.5
-     - 237.1
+     - 989.6
+     - 188.7
    * - ripple
      - 3
-     - 131.0
-     - 46.6
+     - 131.8
+     - 48.4
    * - stability
      - 3
-     - 1.9
-     - 0.8
+     - 1.4
+     - 0.5
    * - startup
      - 3
-     - 2.5
-     - 1.0
+     - 2.3
+     - 0.9
    * - trip
      - 30
-     - 907.5
-     - 38.8
+     - 984.3
+     - 41.3
    * - wake
      - 3
-     - 141.1
-     - 49.2
+     - 146.0
+     - 51.1
    * - all
      - 152
-     - 4511
+     - 4259
      -
 
 signoff/sylis_gnd.toml
@@ -309,55 +317,55 @@ signoff/sylis_gnd.toml
      - CPU s, longest run
    * - active
      - 1
-     - 38.4
-     - 38.4
+     - 39.6
+     - 39.6
    * - codes
      - 1
-     - 39.5
-     - 39.5
+     - 39.6
+     - 39.6
    * - latency
      - 3
-     - 161.2
-     - 59.9
+     - 176.9
+     - 62.2
    * - model
      - 3
-     - 139.3
-     - 47.3
+     - 147.6
+     - 51.4
    * - noise
      - 3
-     - 1.8
-     - 0.7
+     - 2.1
+     - 0.8
    * - offset
      - 90
-     - 1519.8
-     - 21.1
+     - 1421.0
+     - 19.3
    * - powerdown
      - 1
-     - 30.3
-     - 30.3
+     - 36.9
+     - 36.9
    * - ramp
      - 3
-     - 760.0
-     - 270.8
+     - 439.2
+     - 158.2
    * - ripple
      - 3
-     - 144.7
-     - 51.6
+     - 143.9
+     - 49.9
    * - stability
      - 3
-     - 2.0
+     - 1.9
      - 0.7
    * - trip
      - 30
-     - 889.9
-     - 34.2
+     - 904.9
+     - 35.0
    * - wake
      - 3
-     - 152.1
-     - 53.9
+     - 156.7
+     - 60.3
    * - all
      - 144
-     - 3879
+     - 3510
      -
 
 signoff/sylis_preamp.toml
@@ -372,11 +380,11 @@ signoff/sylis_preamp.toml
      - CPU s, longest run
    * - preamp
      - 93
-     - 407.8
-     - 6.6
+     - 327.1
+     - 4.2
    * - all
      - 93
-     - 408
+     - 327
      -
 
 signoff/sylis_stage2.toml
@@ -391,11 +399,11 @@ signoff/sylis_stage2.toml
      - CPU s, longest run
    * - stage2
      - 33
-     - 592.5
-     - 25.8
+     - 452.8
+     - 16.8
    * - all
      - 33
-     - 593
+     - 453
      -
 
 signoff/sylis_latch.toml
@@ -410,11 +418,11 @@ signoff/sylis_latch.toml
      - CPU s, longest run
    * - latch
      - 33
-     - 505.7
-     - 21.3
+     - 479.0
+     - 18.8
    * - all
      - 33
-     - 506
+     - 479
      -
 
 signoff/sylis_dac.toml
@@ -429,8 +437,8 @@ signoff/sylis_dac.toml
      - CPU s, longest run
    * - dac
      - 1
-     - 12.9
-     - 12.9
+     - 12.5
+     - 12.5
    * - all
      - 1
      - 13

@@ -339,7 +339,7 @@ Where sylis_gnd differs from sylis:
 Characteristics of sylis_gnd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The corners are those above. The figures come from ``signoff run signoff/sylis_gnd.toml`` on 2026-12-25, which ended SIGNOFF PASS. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics with estimated wiring, the latch from its extracted layout, and the bias block and the phase generator from their netlists; the table gives this as "schematic". The trip and latency rows are met on the schematic only until sylis_gpreamp is drawn.
+The corners are those above. The figures come from ``signoff run signoff/sylis_gnd.toml`` in the clean-clone CI run of commit e4c5d2b on 2026-12-25, which ended SIGNOFF PASS. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics with estimated wiring, the latch from its extracted layout, and the bias block and the phase generator from their netlists; the table gives this as "schematic". The trip and latency rows are met on the schematic only until sylis_gpreamp is drawn.
 
 .. list-table::
    :header-rows: 1

@@ -585,7 +585,7 @@ Threshold step of sylis_gdac
    The code bench at tt gives a step of 0.966 mV a code and a worst code error of 0.263 mV, against 0.055 mV in sylis. At the operating point with code 7 the bias block's IB_DAC is 0.963 uA and the turn-round sources 0.981 uA, 1.8% more, through the longer VSD of its output device; sylis_dac's sink, whose drain sits near VDD, gains a few percent more than that, and the unit resistance was set with it. The row is met at 0.263 mV against 0.5 mV; the transient step, 1.6% below the operating point's, is not yet explained.
 
 Rows of the ground macro
-   ``signoff run signoff/sylis_gnd.toml`` ended SIGNOFF PASS on 2026-12-25, every row met and the planted fault caught, in 717 s on eight cores and 4145 CPU s (69.1 CPU-minutes, ``/usr/bin/time``). The trip ratio at code 4 is 0.871 to 1.015, 0.853 to 0.987 and 0.894 to 1.035 at tt, ss_cold and ff_hot (10 samples each). The residual offset at code 0 is -0.318 to 0.330, -0.309 to 0.305 and -0.393 to 0.417 mV (mean -/+ 3 sigma of 30 samples; sigma 0.108, 0.102 and 0.135 mV), so ff_hot keeps 0.083 mV of margin. The latency is 83.2, 81.1 and 85.1 ns, the wake 3.65, 3.70 and 3.60 us, the active current 136.7 uA at tt and the power-down current 0.096 uA at ff_hot. The model, run with the ground macro's own block parameters, trips -0.0003, 0.0463 and 0.0019 mV from the transistors. The function rows make no wrong decision, the worst code error at 27 C is 0.263 mV, the phase margin 98.1, 98.6 and 97.7 degrees, and the stretch rows give no false trip under 50 mV of ground bounce and 83.2, 70.3 and 100.1 uV of input noise. Held where BIASOK first rises (1.515, 1.515 and 1.530 V), the ramp rows give no early READY and no wrong first flag. The same run before the feedback transmission gate was widened (W 1.5 and 4 um) gave -0.377 to 0.397 mV at ff_hot and -0.372 to 0.351 mV at ss_cold.
+   ``signoff run signoff/sylis_gnd.toml`` ended SIGNOFF PASS on 2026-12-25 at commit 6e5149a, every row met and the planted fault caught, in 717 s on eight cores and 4145 CPU s (69.1 CPU-minutes, ``/usr/bin/time``), and gave the same figures in the clean-clone CI runs of 6e5149a and e4c5d2b. The trip ratio at code 4 is 0.871 to 1.015, 0.853 to 0.987 and 0.894 to 1.035 at tt, ss_cold and ff_hot (10 samples each). The residual offset at code 0 is -0.318 to 0.330, -0.309 to 0.305 and -0.393 to 0.417 mV (mean -/+ 3 sigma of 30 samples; sigma 0.108, 0.102 and 0.135 mV), so ff_hot keeps 0.083 mV of margin. The latency is 83.2, 81.1 and 85.1 ns, the wake 3.65, 3.70 and 3.60 us, the active current 136.7 uA at tt and the power-down current 0.096 uA at ff_hot. The model, run with the ground macro's own block parameters, trips -0.0003, 0.0463 and 0.0019 mV from the transistors. The function rows make no wrong decision, the worst code error at 27 C is 0.263 mV, the phase margin 98.1, 98.6 and 97.7 degrees, and the stretch rows give no false trip under 50 mV of ground bounce and 83.2, 70.3 and 100.1 uV of input noise. Held where BIASOK first rises (1.515, 1.515 and 1.530 V), the ramp rows give no early READY and no wrong first flag. The same run before the feedback transmission gate was widened (W 1.5 and 4 um) gave -0.377 to 0.397 mV at ff_hot and -0.372 to 0.351 mV at ss_cold.
 
 Stability and the crossings
    The auto-zero loop's phase margin is 97.7 to 98.6 degrees at the three corners and 96.3 to 98.6 degrees at the four crossings (stability bench, loop gain 8.9 to 10.6). Every bench of the ground macro's own blocks ran once at the four crossings by ``make crossings`` (headroom, settling, release, fbswitch, stability and chain): every tail keeps its 0.15 V, every chain decision is right, and s and A1*A2*s stay short of the plan as above. The ground DAC's threshold at code 4 is 2.995 to 5.206 mV there (chain bench).

@@ -92,7 +92,7 @@ sylis_gnd:
 
 ### sylis
 
-The figures are from the clean-clone `.ci/run` of commit e111227 on 2026-12-25, which took 20.2 minutes and 124.9 CPU-minutes on eight cores with an empty HOME. The commits after it change only documents. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
+The figures are from the clean-clone `.ci/run` of commit e4c5d2b on 2026-12-25, which took 26.7 minutes and 165.4 CPU-minutes on eight cores with an empty HOME and ran the configurations of both macros. The commit after it changes only documents. The clean-clone run of e111227, before the ground macro, gave the same figures for every row below. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ The three rows of the drawn cells without mismatch are the project's own. They h
 
 ### sylis_gnd
 
-The figures are from `signoff run signoff/sylis_gnd.toml` on 2026-12-25, which ended SIGNOFF PASS (14 of 14 rows met, the planted fault caught) in 717 s and 69.1 CPU-minutes on eight cores. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics, the shared latch from its extracted layout and the bias block and the phase generator from their netlists, which the table gives as "schematic": the trip and latency rows are met on the schematic only until sylis_gpreamp is drawn, and a row of signoff/pending says so. The compare phase is also short of the plan's settling (s 0.749 at ss_cold against 0.85, A1*A2*s 38 to 49 against 60), so the residual offset holds the specification's 0.5 mV but not the plan's 0.30 mV aim; signoff/pending lists it with its best figures.
+The figures are from the same clean-clone `.ci/run` of commit e4c5d2b, in which `signoff run signoff/sylis_gnd.toml` ended SIGNOFF PASS (14 of 14 rows met, the planted fault caught) in 596 s. The configuration run alone at commit 6e5149a gave the same figures in 717 s and 69.1 CPU-minutes on eight cores. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics, the shared latch from its extracted layout and the bias block and the phase generator from their netlists, which the table gives as "schematic": the trip and latency rows are met on the schematic only until sylis_gpreamp is drawn, and a row of signoff/pending says so. The compare phase is also short of the plan's settling (s 0.749 at ss_cold against 0.85, A1*A2*s 38 to 49 against 60), so the residual offset holds the specification's 0.5 mV but not the plan's 0.30 mV aim; signoff/pending lists it with its best figures.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
@@ -172,7 +172,7 @@ make check
 
 The benches of both macros are short decks in benches/ and benches/gnd/ around the control scripts of benches/lib, which serve both.
 
-`make layout` writes the GDS of sylis_preamp, sylis_stage2, sylis_latch and sylis_dac under build/gds/, and `make layout-plots` redraws their pictures in doc/ with KLayout. `make latch-alone` measures the drawn latch's own offset at its inputs. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names for both macros, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml and the ground macro's own benches at the same crossings (signoff/review/crossings_gnd.toml), and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages, runs the main job `make` and then calls `make check`, and prints its elapsed time and the CPU time of all its processes at its end. The whole run must stay within 200 CPU-minutes, so that it ends within CI's 120 minutes on a machine of two cores.
+`make layout` writes the GDS of sylis_preamp, sylis_stage2, sylis_latch and sylis_dac under build/gds/, and `make layout-plots` redraws their pictures in doc/ with KLayout. `make latch-alone` measures the drawn latch's own offset at its inputs. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names for both macros, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml and the ground macro's own benches at the same crossings (signoff/review/crossings_gnd.toml), and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages, runs the main job `make` and then calls `make check`, and prints its elapsed time and the CPU time of all its processes at its end. The whole run must stay within 200 CPU-minutes, so that it ends within CI's 120 minutes on a machine of two cores, and within 30 minutes on eight cores; doc/bench_cpu.rst records each run.
 
 ## Documents
 
