@@ -8,8 +8,10 @@ sylis_gnd comparator noise in the auto-zero phase
 * auto-zero held, latch in reset, bias running
 vphase phase_src 0 dc {vdd}
 rphase phase_src phase 500
-vlclk lclk 0 dc 0
-vpd pd 0 dc 0
+vlclk lclk_src 0 dc 0
+rlclk lclk_src lclk 500
+vpd pd_src 0 dc 0
+rpd pd_src pd 1k
 xdut vdd_m vss_m sense_r sense_c pd code0 code1 code2 phase lclk dec biasok sylis_gcore
 xdec_load dec 0 0 vdd_m vdd_m dec_buf sky130_fd_sc_hd__buf_1
 xbiasok_load biasok 0 0 vdd_m vdd_m biasok_buf sky130_fd_sc_hd__buf_1

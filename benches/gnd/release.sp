@@ -10,11 +10,20 @@ vsupply supply 0 pwl(0 0 30u {vdd})
 rsupply supply vdd 10
 vpd pd_src 0 0
 rpd pd_src pd 5k
-bphase phase 0 v = v(vdd)
-vlclk lclk 0 dc 0
+* the core's pins through the impedances of the other benches: PHASE high (auto-zero) and
+* LCLK low through 500 ohm, code 4 through 1 kohm, both kelvin lines on ground through 2 ohm
+bphase phase_src 0 v = v(vdd)
+rphase phase_src phase 500
+vlclk lclk_src 0 dc 0
+rlclk lclk_src lclk 500
+vcode_low code_low 0 dc 0
+rcode0 code_low code0 1k
+rcode1 code_low code1 1k
 bcode2 code2_src 0 v = v(vdd)
 rcode2 code2_src code2 1k
-xdut vdd 0 0 0 pd 0 0 code2 phase lclk dec biasok sylis_gcore
+rsr sense_r 0 2
+rsc sense_c 0 2
+xdut vdd 0 sense_r sense_c pd code0 code1 code2 phase lclk dec biasok sylis_gcore
 xdec_load dec 0 0 vdd vdd dec_b sky130_fd_sc_hd__inv_1
 xok_load biasok 0 0 vdd vdd ok_b sky130_fd_sc_hd__inv_1
 
