@@ -92,7 +92,7 @@ sylis_gnd:
 
 ### sylis
 
-The figures are from the clean-clone `.ci/run` of commit e4c5d2b on 2026-12-25, which took 26.7 minutes and 165.4 CPU-minutes on eight cores with an empty HOME and ran the configurations of both macros. The commit after it changes only documents. The clean-clone run of e111227, before the ground macro, gave the same figures for every row below. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
+The figures are from the clean-clone `.ci/run` of commit 05970bf on 2026-12-25, which took 26.0 minutes and 160.4 CPU-minutes on eight cores with an empty HOME and ran the configurations of both macros; the run of e4c5d2b before it gave the same figure in every row. The commit after 05970bf changes only documents. The clean-clone run of e111227, before the ground macro, gave the same figures for every row below. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ The three rows of the drawn cells without mismatch are the project's own. They h
 
 ### sylis_gnd
 
-The figures are from the same clean-clone `.ci/run` of commit e4c5d2b, in which `signoff run signoff/sylis_gnd.toml` ended SIGNOFF PASS (14 of 14 rows met, the planted fault caught) in 596 s. The configuration run alone at commit 6e5149a gave the same figures in 717 s and 69.1 CPU-minutes on eight cores. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics, the shared latch from its extracted layout and the bias block and the phase generator from their netlists, which the table gives as "schematic": the trip and latency rows are met on the schematic only until sylis_gpreamp is drawn, and a row of signoff/pending says so. The compare phase is also short of the plan's settling (s 0.749 at ss_cold against 0.85, A1*A2*s 38 to 49 against 60), so the residual offset holds the specification's 0.5 mV but not the plan's 0.30 mV aim; signoff/pending lists it with its best figures.
+The figures are from the same clean-clone `.ci/run` of commit 05970bf, in which `signoff run signoff/sylis_gnd.toml` ended SIGNOFF PASS (14 of 14 rows met, the planted fault caught) in 557 s. The configuration run alone at commit 6e5149a gave the same figures in 717 s and 69.1 CPU-minutes on eight cores. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics, the shared latch from its extracted layout and the bias block and the phase generator from their netlists, which the table gives as "schematic": the trip and latency rows are met on the schematic only until sylis_gpreamp is drawn, and a row of signoff/pending says so. The compare phase is also short of the plan's settling (s 0.749 at ss_cold against 0.85, A1*A2*s 38 to 49 against 60), so the residual offset holds the specification's 0.5 mV but not the plan's 0.30 mV aim; signoff/pending lists it with its best figures.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
