@@ -53,6 +53,24 @@ meas tran t_pre63 when preamp=pre_63 td=t_compare cross=1
 let tau_pre_ns = (t_pre63 - t_compare)*1e9
 let az2_delay_tau = (t_az2 - t_az1)/(t_pre63 - t_compare)
 let a1a2s = a1a2*settled_s
+
+* two equal poles fitted to the settled fraction over the compare window, 1 - exp(-x)(1 + x) = s,
+* and the half cycle that AZ2 two of their time constants after AZ1 and 3.4 of compare would need
+let x_lo = 0.1
+let x_hi = 20
+let iteration = 0
+while iteration < 40
+  let x_mid = (x_lo + x_hi)/2
+  if 1 - exp(-x_mid)*(1 + x_mid) < settled_s
+    let x_lo = x_mid
+  else
+    let x_hi = x_mid
+  end
+  let iteration = iteration + 1
+end
+let tau_fit_ns = (40n - t_compare)*1e9/x_mid
+let az2_delay_fit = (t_az2 - t_az1)*1e9/tau_fit_ns
+let half_cycle_ns = (t_az1 - 15n + t_compare - t_az2)*1e9 + 5.4*tau_fit_ns
 let step_mv = step_in*1e3
 echo "step_mv = $&step_mv"
 echo "a1 = $&a1"
@@ -62,4 +80,7 @@ echo "a1a2s = $&a1a2s"
 echo "tau_pre_ns = $&tau_pre_ns"
 echo "az2_delay_tau = $&az2_delay_tau"
 echo "residue_mv = $&residue_mv"
+echo "tau_fit_ns = $&tau_fit_ns"
+echo "az2_delay_fit = $&az2_delay_fit"
+echo "half_cycle_ns = $&half_cycle_ns"
 .endc
