@@ -94,10 +94,11 @@ layout-plots: $(DRAWN:%=doc/%_layout.png)
 doc/%_layout.png: build/gds/%.gds layout/render.py
 	klayout -zz -rd cell=$* -r layout/render.py
 
-# the drawn latch's own offset at its inputs, 30 samples at tt, outside CI
+# the drawn latch's own offset at its inputs at tt, ss_cold and ff_hot, without mismatch and as the sigma
+# of 30 samples, outside CI
 .PHONY: latch-alone
 latch-alone: layout
-	signoff sim signoff/review/latch_alone.toml latch_alone --corner tt --samples 30
+	signoff sim -j $(JOBS) --out build/latch_alone signoff/review/latch_alone.toml latch_alone
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high

@@ -26,6 +26,7 @@ PRECHARGE_Y = 26.7
 ROW_Y = 28.1
 TRACK = 0.55
 LINK_Y = [-2.5, -3.3, -4.1, -4.9]
+STRIP_Y = [LINK_Y[0] + 0.8, LINK_Y[-1] - 0.8]
 
 # signal risers on met3, inner to outer, with the two sides of each pair exchanged on the right
 LEFT = {"dp": -4.8, "dn": -5.7, "op": -6.6, "on": -7.5}
@@ -71,7 +72,7 @@ def rails():
     box("met1", -EDGE, -0.2, EDGE, 0.61)
     label("VSS", "met1", -EDGE + 1.0, 0.2)
     for sign in [-1, 1]:
-        box("met1", sign * SIDE_STRAP - 0.2, LINK_Y[-1] - 1.61, sign * SIDE_STRAP + 0.2, ROW_Y + 3.51)
+        box("met1", sign * SIDE_STRAP - 0.2, STRIP_Y[-1] - 0.405, sign * SIDE_STRAP + 0.2, ROW_Y + 3.51)
 
 
 def tail():
@@ -141,7 +142,7 @@ def input_pair():
 
     # INP and INN cross between the rows on met2
     low, high = low_bars[-1], high_bars[-1]
-    first, second = low + TRACK, low + 2 * TRACK
+    first, second = low + TRACK, high - TRACK
     outer, inner = 1.5 * PAIR_PITCH, 0.5 * PAIR_PITCH
     for x, y0, y1, bar_y in [(-outer, low, first, low), (inner, first, high, high),
                              (outer, low, second, low), (-inner, second, high, high)]:
@@ -151,6 +152,13 @@ def input_pair():
         stack(x0, y, "met1", "met2")
         stack(x1, y, "met1", "met2")
         run(y, x0, x1)
+
+    # A crossing cannot be mirrored, and unguarded the lower track sees the tail bus and the upper one
+    # the drain runs above the second row. A tail guard outside each track gives both the same neighbour.
+    for y in [low + 0.1, high - 0.1]:
+        stack(0.0, y, "met1", "met2")
+        run(y, -outer - 0.185, outer + 0.185)
+
     label("INP", "met2", -0.6 * PAIR_PITCH, first, 0.3, 0.2)
     label("INN", "met2", 0.6 * PAIR_PITCH, second, 0.3, 0.2)
 
@@ -220,9 +228,11 @@ def precharge():
 
 
 def cross_links():
-    # Each net's two risers are joined on met4 below the cell, between two ground strips and with the
-    # outputs outside the inner nodes, so every link has the same neighbours as its mirror image.
-    bottom = LINK_Y[-1] - 0.25
+    # Each net's two risers are joined on met4 below the cell, with the outputs outside the inner nodes.
+    # A ground strip on met1, met2 and met4 lies at the same distance outside each outer link, and every
+    # riser runs under both, so that op's link and on's see the same surroundings. Without the upper strip
+    # op's link alone sees the cell and LCLK's bus.
+    bottom = STRIP_Y[-1] - 0.25
     for net, y, top in [("op", LINK_Y[0], ROW_Y + 1.8), ("dp", LINK_Y[1], PRECHARGE_Y - 0.45),
                         ("dn", LINK_Y[2], PRECHARGE_Y - 0.45), ("on", LINK_Y[3], ROW_Y + 1.8)]:
         for side in [-1, 1]:
@@ -230,9 +240,13 @@ def cross_links():
             box("met3", x - 0.15, bottom, x + 0.15, top)
             stack(x, y, "met3", "met4")
         box("met4", riser(net, -1), y - 0.15, riser(net, 1), y + 0.15)
-    strip = LINK_Y[-1] - 0.8
-    tap_strip(-EDGE, strip - 0.41, EDGE, strip, "psdm")
-    box("met1", -EDGE, strip - 0.81, EDGE, strip)
+    for y in STRIP_Y:
+        tap_strip(-EDGE, y - 0.205, EDGE, y + 0.205, "psdm")
+        box("met1", -EDGE, y - 0.405, EDGE, y + 0.405)
+        box("met2", -SIDE_STRAP, y - 0.15, SIDE_STRAP, y + 0.15)
+        box("met4", -SIDE_STRAP, y - 0.15, SIDE_STRAP, y + 0.15)
+        for sign in [-1, 1]:
+            stack(sign * SIDE_STRAP, y, "met1", "met4")
 
 
 def well():
