@@ -70,10 +70,11 @@ RULES = [
     dict(kind="capacitor", cell="sylis_stage2", instances=["xcoutp", "xcoutn"], farads=0.25e-12),
 
     # the ground macro's own cells, from the pfet tables
+    # l 0.75 for less gate and drain load at the same gain
     dict(kind="gmid", cell="sylis_gpreamp", instances=["xminp", "xminn"],
-         device="pfet_01v8_lvt", length=1, gmid=14.5, current=30e-6),
+         device="pfet_01v8_lvt", length=0.75, gmid=13.5, current=30e-6),
     dict(kind="gmid", cell="sylis_gstage2", instances=["xminp", "xminn"],
-         device="pfet_01v8_lvt", length=1, gmid=12, current=15e-6),
+         device="pfet_01v8_lvt", length=0.75, gmid=14, current=15e-6),
     dict(kind="mirror", cell="sylis_gpreamp", instances=["xmtail"],
          device="pfet_01v8", length=1, current=60e-6),
     dict(kind="mirror", cell="sylis_gpreamp", instances=["xmpdiode"],
@@ -87,14 +88,14 @@ RULES = [
     # the nmos of the feedback gate carries the stored level at ss, -40 c, 0.55 v, and 0.1 v above
     dict(kind="switch", cell="sylis_gpreamp", instances=["xmfbp", "xmfbn"],
          device="nfet_01v8", length=0.15, node=0.65, ron=2e3),
-    # plate time constant under 1 ns with the 1.5 pF input capacitor, plates near ground
+    # plate time constant under 1 ns with the 2 pF input capacitor, plates near ground
     dict(kind="switch", cell="sylis_gpreamp", instances=["xmsensep", "xmsensen", "xmcmpp", "xmcmpn"],
-         device="nfet_01v8", length=0.15, node=0.0, ron=1e-9 / 1.5e-12),
-    dict(kind="resistor", cell="sylis_gpreamp", instances=["xrloadp", "xrloadn"], ohms=26.7e3, width=0.69),
-    dict(kind="resistor", cell="sylis_gstage2", instances=["xrloadp", "xrloadn"], ohms=46.7e3, width=0.69),
+         device="nfet_01v8", length=0.15, node=0.0, ron=1e-9 / 2e-12),
+    dict(kind="resistor", cell="sylis_gpreamp", instances=["xrloadp", "xrloadn"], ohms=27.5e3, width=0.69),
+    dict(kind="resistor", cell="sylis_gstage2", instances=["xrloadp", "xrloadn"], ohms=52e3, width=0.69),
     dict(kind="resistor", cell="sylis_gdac", instances=["xru*", "xrr*"], count=14, ohms=1e3, width=1.41),
-    dict(kind="capacitor", cell="sylis_gpreamp", instances=["xcinp", "xcinn"], farads=1.5e-12),
-    dict(kind="capacitor", cell="sylis_gstage2", instances=["xcoutp", "xcoutn"], farads=0.5e-12),
+    dict(kind="capacitor", cell="sylis_gpreamp", instances=["xcinp", "xcinn"], farads=2e-12),
+    dict(kind="capacitor", cell="sylis_gstage2", instances=["xcoutp", "xcoutn"], farads=1e-12),
 
     # phase drivers
     dict(kind="delay", cell="sylis_phase", instances=["xsense_driver_*", "xcompare_driver_*"],

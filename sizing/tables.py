@@ -16,7 +16,7 @@ DEVICES = {
     "pfet_01v8_lvt": "p",
     "nfet_01v8_lvt": "n",
 }
-LENGTHS = [0.15, 0.35, 0.5, 1.0, 2.0, 4.0]
+LENGTHS = [0.15, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0]
 # the lvt pfet has no model bin below 0.35 um
 SHORTEST = {"pfet_01v8_lvt": 0.35}
 WIDTH = 5.0

@@ -12,20 +12,23 @@ xmpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305
 xmtail tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=67.5 l=1 nf=15 ad=9.787 as=10.44 pd=71.85 ps=76.64
 
 * input pair, lvt in its own n-well, so the substrate on the bouncing core ground is off its body
-* gm/id about 14.5 at 30 uA and 0.17 uA/um, l 1 for gm/gds near 60 and matching; the n-well is tied
-* to vdd, whose body effect adds about 0.14 v to VSG at ff, 125 c, so that the pair, whose VSD equals
-* its VSG in auto-zero, stays saturated there (A1 7.2 against 5.8 with the well on the tail)
-xminp OUTN gp tail VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=1 nf=12 ad=26.1 as=28.27 pd=183.5 ps=198.8
-xminn OUTP gn tail VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=1 nf=12 ad=26.1 as=28.27 pd=183.5 ps=198.8
+* the n-well is tied to vdd, whose body effect adds about 0.14 v to VSG at ff, 125 c, so that the
+* pair, whose VSD equals its VSG in auto-zero, stays saturated there (A1 7.2 against 5.8 with the
+* well on the tail)
+* l 0.75, w 100: gm/id 15 at 26 uA and 27 c with a third of the gate capacitance of w 180, l 1,
+* so more of the plate step reaches the gates and the outputs carry less of the pair's own load.
+* A1 stays near 7.5 although gm/gds falls from 56 to 35
+xminp OUTN gp tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.75 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.2
+xminn OUTP gn tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.75 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.2
 
 * loads to ground
-* 26.7 kohm, 0.8 v at 30 uA and 27 c: the gain is gm/id times the drop, and at ss, -40 c, 1.62 v
-* the tail keeps 0.31 v
-xrloadp OUTP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=55.49
-xrloadn OUTN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=55.49
+* 27.5 kohm, 0.77 v of stored level at 27 c: the gain is gm/id times the drop. More drop takes the
+* tails' headroom where BIASOK rises at ff, 125 c, 1.44 v, which keeps 0.20 v here
+xrloadp OUTP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=57.19
+xrloadn OUTN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=57.19
 
 * feedback switches, one transmission gate a side
-* the stored level is 0.55 v at ss cold and 0.96 to 1.06 v at ff, 125 c, so the nmos alone, its
+* the stored level is 0.56 v at ss cold and 0.99 to 1.09 v at ff, 125 c, so the nmos alone, its
 * body at ground, has 400 kohm at ff, 1.62 v, 125 c. A pfet_01v8_lvt with its well on vdd carries
 * the high levels and the nmos the low ones; at w 4 and 6 the gate stays under 2 kohm within
 * 0.1 v of the stored level at ss, -40 c, 1.62 v and at ff, 125 c, 1.62 v (fbswitch bench)
@@ -35,9 +38,10 @@ xmfbpp OUTN AZ1_B gp VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 
 xmfbpn OUTP AZ1_B gn VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input capacitors
-* 1.5 pf each, for the input noise; bottom plate on the plate side
-xcinp gp platep sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xcinn gn platen sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+* 2 pf each: with the narrower pair 0.87 to 0.93 of the plate step reaches the gates, and the
+* input noise falls; bottom plate on the plate side
+xcinp gp platep sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xcinn gn platen sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
 * switch drive: one equal inverter each, so SAZ and CMP keep the order of SAZ_B and CMP_B
 * l 0.2 as in sylis_phase, for the leakage at ff, 125 c
@@ -47,15 +51,15 @@ xcmp_n CMP CMP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.
 xcmp_p CMP CMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense switches, nmos, the plates sit within millivolts of ground
-* 1.5 pf plate settles within 1 ns at ss cold; the two share one SENSE_R source strip
-xmsensep platep SAZ SENSE_R VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
-xmsensen platen SAZ SENSE_R VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+* w 4 for the 2 pf plate, as w 3 for 1.5 pf; the two share one SENSE_R source strip
+xmsensep platep SAZ SENSE_R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmsensen platen SAZ SENSE_R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * compare switches, equal to the sense switches
 * the plates rise by the threshold and the drop, so VTHG goes to the n-side plate and SNC
 * to the p-side plate, and gp - gn is the drop less the threshold
-xmcmpp platep CMP SNC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmcmpn platen CMP VTHG VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcmpp platep CMP SNC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcmpn platen CMP VTHG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring, until drawn: the outputs and gates about 40 um, the switch drive lines about 30 um
 cw_outp OUTP VSS 4f

@@ -35,6 +35,8 @@ set plate_p = xdut.snc
 set plate_n = xdut.vthg
 set hold_p = xhold.snc
 set hold_n = xhold.vthg
+set stored_p = xdut.xpre.gp
+set stored_n = xdut.xpre.gn
 .endc
 .include $ROOT/benches/lib/settling.ctl
 .end

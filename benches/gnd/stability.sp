@@ -27,7 +27,7 @@ iinjp 0 xdut.pre_p dc 0 ac 0.5 180
 egate replica_gate 0 xdut.xpre.gp 0 1
 edrain replica_drain 0 xdut.pre_n 0 1
 esource replica_source 0 xdut.xpre.tail 0 1
-xmreplica replica_drain replica_gate replica_source vdd_m sky130_fd_pr__pfet_01v8_lvt w=180 l=1 nf=12 ad=26.1 as=28.27 pd=183.5 ps=198.8
+xmreplica replica_drain replica_gate replica_source vdd_m sky130_fd_pr__pfet_01v8_lvt w=100 l=0.75 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.2
 
 .control
 set num_threads=1

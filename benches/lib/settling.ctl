@@ -1,5 +1,6 @@
 * settling bench of either macro. The deck names the sources of the two plates in compare:
-* plate_p and plate_n for the channel under test, hold_p and hold_n for the second channel
+* plate_p and plate_n for the channel under test, hold_p and hold_n for the second channel,
+* and may name the preamplifier's gates in stored_p and stored_n
 .control
 set num_threads=1
 
@@ -17,6 +18,9 @@ alter vctl dc = $&current
 save v(xdut.pre_p) v(xdut.pre_n) v(xdut.lat_p) v(xdut.lat_n) v(xhold.lat_p) v(xhold.lat_n)
 + v($plate_p) v($plate_n) v($hold_p) v($hold_n) v(xdut.cmp_b) v(xhold.az2_b) v(supply)
 + v(xdut.az1) v(xdut.az2)
+if $?stored_p
+  save v($stored_p) v($stored_n)
+end
 tran 20p 100n
 linearize
 let vdd = v(supply)[0]
@@ -83,4 +87,11 @@ echo "residue_mv = $&residue_mv"
 echo "tau_fit_ns = $&tau_fit_ns"
 echo "az2_delay_fit = $&az2_delay_fit"
 echo "half_cycle_ns = $&half_cycle_ns"
+
+* the stored level, read where a deck names the preamplifier's gates
+if $?stored_p
+  let az1_index = floor(t_az1/20p)
+  let stored_v = (v($stored_p)[az1_index] + v($stored_n)[az1_index])/2
+  echo "stored_v = $&stored_v"
+end
 .endc
