@@ -51,6 +51,7 @@ clean:
 REVIEW_RUNS := \
 	headroom:ff_hot:vdd=1.62 headroom:ss_cold:vdd=1.98 \
 	settling:tt settling:ss_cold settling:ff_hot \
+	memory:tt memory:ss_cold memory:ff_hot \
 	fbswitch:ss_cold fbswitch:tt \
 	chain:tt chain:ss_cold chain:ff_hot \
 	dac:tt dac:ss_cold dac:ff_hot \
@@ -63,6 +64,7 @@ REVIEW_RUNS := \
 GND_REVIEW_RUNS := \
 	headroom:tt headroom:ss_cold headroom:ff_hot \
 	settling:tt settling:ss_cold settling:ff_hot \
+	memory:tt memory:ss_cold memory:ff_hot \
 	release:tt release:ss_cold release:ff_hot \
 	fbswitch:tt fbswitch:ss_cold fbswitch:ff_hot \
 	chain:tt chain:ss_cold chain:ff_hot
@@ -99,6 +101,16 @@ doc/%_layout.png: build/gds/%.gds layout/render.py
 .PHONY: latch-alone
 latch-alone: layout
 	signoff sim -j $(JOBS) --out build/latch_alone signoff/review/latch_alone.toml latch_alone
+
+# each macro's residual offset split into the shares of the preamplifier's, stage 2's and the latch's
+# mismatch, 30 samples at each corner, outside CI
+.PHONY: offset-budget
+offset-budget: rtl layout
+	@for config in sylis sylis_gnd; do \
+	  for corner in tt ss_cold ff_hot; do \
+	    $(PYTHON) scripts/offset_budget.py $$config --corner $$corner --jobs $(JOBS) --groups preamp,stage2,latch || exit 1; \
+	  done; \
+	done
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high

@@ -66,9 +66,9 @@ Every cycle of CLK is one auto-zero phase and one compare phase.
      - The latch decides on the inputs held from the compare phase. The preamplifier's sense switches connect both input capacitors to SENSE_P, and its feedback switches close.
    * - 25 ns (CLK falls)
      - The feedback switches open and the input offset is held on the input capacitors. The sequencer registers the decision into FLAG.
-   * - 31.9 to 35.6 ns
-     - The second stage's reset switches open, 6.9 to 10.6 ns after the feedback switches, and store the preamplifier's residue.
-   * - 33.6 to 38.7 ns
+   * - 30.9 to 32.6 ns
+     - The second stage's reset switches open, 5.6 to 7.0 ns after the feedback switches (2.0 to 2.2 of the stages' time constants), and store the preamplifier's residue.
+   * - 32.2 to 34.9 ns
      - The compare switches connect the input capacitors to the DAC tap and to SENSE_N. The preamplifier amplifies the strap drop less the threshold.
    * - 50 ns
      - Next decision.

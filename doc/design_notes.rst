@@ -203,13 +203,13 @@ Latch
    Each half of the latch mirrors the other with the p and n sides exchanged. The input pair, the nmos cross-coupled pair and the pmos cross-coupled pair are each split over two rows that swap sides, so each pair has a common centroid, and the input pair has end dummies. The clock device sits on the axis. The precharge devices, the two kit inverters and the two kit NOR gates are mirrored about the axis, with kit tap cells at both ends of the logic row and on the axis. The netlist's tail has two fingers and the cross-coupled devices four, at the same total width. The extraction gives LCLK 0.983 and 0.959 fF to op and on, 0.321 and 0.320 fF to dp and dn, and 0.0309 fF to each input. The total capacitance of op and on is 25.63 and 25.62 fF, and of dp and dn 18.79 fF each.
 
 Latch offset at its inputs
-   The latch-alone bench drives the drawn latch as stage 2 does (37 kohm source resistors, 11 um output capacitors and reset pfets to VDD on AZ2_B, clocks from sylis_phase) and searches the input difference at which DEC turns. ``make latch-alone`` runs it. Its 30 samples at tt, run on a scratch configuration with the same bench and sample count while the latch was drawn, gave a mean of -0.31 mV and a sigma of 3.86 mV, and the same bench with no mismatch gives -1.1 mV against 0.01 mV on the schematic. Through A1*A2*s of about 68 that is about 0.17 mV at the comparator input at 3 sigma, which the latch row shows as -0.229 to 0.213 mV.
+   The latch-alone bench drives the drawn latch as stage 2 does (37 kohm source resistors, 11 um output capacitors and reset pfets to VDD on AZ2_B, clocks from sylis_phase) and searches the input difference at which DEC turns. ``make latch-alone`` runs it. On the first balanced drawing its 30 samples at tt gave a mean of -0.31 mV and a sigma of 3.86 mV, and the same bench with no mismatch -1.1 mV against 0.01 mV on the schematic. The unequal loads behind the -1.1 mV were removed later (offset at every corner, latch sides balanced), and the figures at each corner are given there.
 
 Latch riser links
    The first extraction gave -7.7 mV of systematic offset at the latch inputs. The four met4 links that join each net's left and right risers crossed the rows at different heights and picked up different neighbours (dn to op 2.39 fF against dp to on 2.00 fF). The links now run in their own zone below the cell, in the order op, dp, dn, on between two ground strips, with every riser carried through the whole zone. The offset fell to -1.1 mV, for about 5 fF more on op and on. The same move brought LCLK to dp and dn from 0.230 and 0.213 fF to equal.
 
 Latch layout fault
-   At the latch, LCLK coupling onto op costs about 33 mV per fF, a plain load on op about 8.6 mV per fF and on dp about 6.3 mV per fF. The planted fault widens the left LCLK riser to 0.6 um on met4 over the op riser for about 26 um. DRC and LVS still pass, LCLK gains 1.16 fF to op, and the latch's own offset at tt moves from -1.1 to +22.0 mV. The row moves to 0.094 to 0.526 mV, so the fault is caught with only 0.026 mV to spare. A 0.3 um riser gave +19.6 mV at the latch and would not be seen, which is what a row referred to the comparator's input allows.
+   At the latch, LCLK coupling onto op costs about 33 mV per fF, a plain load on op about 8.6 mV per fF and on dp about 6.3 mV per fF. The planted fault widens the left LCLK riser to 0.6 um on met4 over the op riser for about 26 um. DRC and LVS still pass, LCLK gains 1.16 fF to op, and the latch's own offset at tt moved from -1.1 to +22.0 mV on the first balanced drawing. The sampled row moved to 0.094 to 0.526 mV, so the fault was caught with only 0.026 mV to spare, and it now aims at the latch's own row without mismatch (CI on two cores, below). A 0.3 um riser gave +19.6 mV at the latch and would not be seen, which is what a row referred to the comparator's input allows.
 
 DAC
    The seven string units and their seven replica units are interleaved in one row of res_high_po units (w 1.41 um, l 3.14 um, current along y), with a dummy unit at each end. The replica half is the string half turned over and moved one column, so the two tap trees are mirror images offset by one unit, and each tree's wiring to its own units is identical. The diode, the sink and the sink's dummy share one diffusion with dummies at the ends, each as two fingers of 2 um (the netlist now gives nf=2 at the same W and L), so every drain sits between two sources. The code buffers are kit inverters placed beside the array. R_REF in sylis_bias is to be drawn with its current in the same direction as the units. The extracted couplings of the buffered code lines to the string side and the replica side agree within 0.007 fF, and the code pins themselves couple to neither side. CODE0's buffered lines couple 0.063 to 0.065 fF to each odd or even tap, and code2_b and code2_t 0.053 and 0.056 fF to both VTH and SNP.
@@ -238,7 +238,7 @@ DAC
         - 5.9445
         - 6.9212
 
-   The error grows about as the square of the code, to 0.079 mV at code 7. The review DAC bench, which reads the taps with the compare switches open, gives 0.9987 mV a step, so the loss appears only while the plates are connected in the compare phase. Its cause has not been established.
+   The error grows about as the square of the code, to 0.079 mV at code 7. The review DAC bench, which reads the taps with the compare switches open, gives 0.9987 mV a step, so the loss appears only while the plates are connected in the compare phase. Its cause, the preamplifier's Miller current through the plate paths, is given under offset at every corner.
 
 DAC coupling at the array
    Magic extracts coupling to about 8 um sideways. The code risers first sat 5 um from the first string unit, which gave code2_t 84 aF to tap1 against 2 aF to rep1, and the tap7 and rep7 down-runs passed through the replica tree's code lines, 0.085 against 0.028 fF from code2_b. The buffers and risers, the down-runs and the sink were moved more than 8 um from the array and the code lines, and every code track now ends the same distance past its tree.
@@ -256,7 +256,7 @@ Plate loads of the DAC benches
    The model's DAC deck and the review DAC bench loaded each plate with an estimated 150 fF to ground, against 9.3 fF extracted on the preamplifier. Both now load the DAC with the extracted preamplifier, held in its compare phase. The model's DAC step moved from 0.99793 to 0.99869 mV and its trip error at tt stayed 0.0058 mV. The model figures come from ``signoff sim signoff/sylis.toml model --corner tt --samples 0`` before and after the change. The review bench's plate time constant at code 4 fell from 2.09 to 0.78 ns, and the time to settle within 0.1 mV from 9.5 to 5.0 ns (``signoff sim signoff/sylis.toml dac --corner tt --samples 0``, before the change with the DAC netlist already stripped of its wire estimates, and after it with the preamplifier's AZ1 lines driven through 1 kohm).
 
 Offset spread with the drawn latch
-   With all four cells drawn, the offset row at tt gives -0.383 to 0.265 mV (sigma 0.108 mV), against -0.154 to 0.202 mV (sigma 0.059 mV) with only the preamplifier drawn and -0.296 to 0.310 mV with the preamplifier and the latch drawn (``signoff sim ... offset --corner tt --samples 30`` on scratch copies of signoff/sylis.toml with fewer layout entries, 2026-12-24). The drawn latch therefore accounts for most of the wider spread. Its extraction adds about 17 fF to each of dp and dn and 24 fF to each of op and on over the schematic's estimates. A likely cause is that this extra load lets the regenerating pairs, whose fingers are 1 um wide, weigh more against the input pair, but the two have not been separated by a run. The row keeps 0.117 mV of margin, and no attempt has been made to narrow it.
+   With all four cells drawn, the offset row at tt gives -0.383 to 0.265 mV (sigma 0.108 mV), against -0.154 to 0.202 mV (sigma 0.059 mV) with only the preamplifier drawn and -0.296 to 0.310 mV with the preamplifier and the latch drawn (``signoff sim ... offset --corner tt --samples 30`` on scratch copies of signoff/sylis.toml with fewer layout entries, 2026-12-24). The drawn latch therefore accounts for most of the wider spread. Its extraction adds about 17 fF to each of dp and dn and 24 fF to each of op and on over the schematic's estimates. The offset budget under offset at every corner separates the terms by runs.
 
 Main job on a fresh clone
    ``make`` on a fresh clone failed with "there is no file build/gds/sylis_preamp.gds", because the channel target built the sequencer but not the layout that signoff/sylis.toml simulates. The channel and signoff targets now depend on the layouts of every drawn cell, and ``.ci/run`` runs ``make`` on its clean checkout before ``make check``.
@@ -584,6 +584,106 @@ Gain and settling of the pmos chain (design review cases 21 and 31)
 Threshold step of sylis_gdac
    The code bench at tt gives a step of 0.966 mV a code and a worst code error of 0.263 mV, against 0.055 mV in sylis. At the operating point with code 7 the bias block's IB_DAC is 0.963 uA and the turn-round sources 0.981 uA, 1.8% more, through the longer VSD of its output device; sylis_dac's sink, whose drain sits near VDD, gains a few percent more than that, and the unit resistance was set with it. The row is met at 0.263 mV against 0.5 mV; the transient step, 1.6% below the operating point's, is not yet explained.
 
+Pmos chain resized for gain and bandwidth (design review case 31)
+   A1 is the share of the plate step that reaches the gates times the gain from the gates to the drains. With the pair at W 180, L 1 (about 0.40 pF of gate at tt and 0.51 pF hot) only 0.77 of the plate step reached the gates at tt and 0.70 at ff, 125 C, 1.62 V, and the preamplifier's output, loaded by stage 2's gate and Miller capacitance and its own drains, was the slow pole. The load drop cannot rise much, because at the 1.44 V release at ff, 125 C with res and cap high the preamplifier's tail had only 0.221 V, and stage 2's drop is held by its pair's VSD at ff, 125 C, 1.62 V. The preamplifier's pair was therefore moved to W 100, L 0.75 (a third of the gate capacitance, gm/ID 15 at 26 uA, A1 held although gm/gds falls from 56 to 35) and its load to 27.5 kohm. Stage 2 was first resized too, to W 60, L 0.75 with 52 kohm and 1 pF output capacitors, which raised A1*A2 to 62.6, 56.7 and 62.9 at tt, ss_cold and ff_hot with the old phases. With the retimed phases that stage 2 widened the offset row at ff_hot to -0.475 to 0.597 mV, beyond the 0.5 mV limit, and the variants gave at ff_hot (``signoff sim signoff/sylis_gnd.toml offset --corner ff_hot --samples 30``): both cells as before -0.364 to 0.465 mV, the old preamplifier with the new stage 2 -0.487 to 0.607 mV, the new stage 2 with its 0.5 pF capacitors -0.464 to 0.588 mV, a W 135 preamplifier pair with the new stage 2 -0.474 to 0.595 mV, and the new preamplifier with the old stage 2 -0.334 to 0.427 mV. The new stage 2 pair is therefore the cause, and stage 2 keeps W 40, L 1, 46.7 kohm and 0.5 pF. Both cells with the old sizes missed s at ff, 125 C, 1.98 V with res and cap high (0.789). The input capacitors stay at 1.5 pF and the sense and compare switches at W 3 (2 pF and W 4 were tried with the new pair). The turn-rounds follow the bias block's new outputs: the preamplifier's pmos diode is two 4.5 um fingers at 5 uA and its tail twenty-four (60 uA), stage 2's diode two fingers at 5 uA and its tail twelve (30 uA). About 25 sizings were run before on scratch copies with the old phases at tt, ss_cold and two hot crossings, each changing only the sizes named:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - A1*A2, tt / ss_cold / ff 1.62 V low / ff 1.98 V high
+        - tau_fit, ns, same order
+      * - preamplifier L 0.5, W 90
+        - 48.6 / 46.4
+        - 2.64 / 2.90
+      * - stage 2 load 64.6 kohm
+        - 70.4 / 67.2 / 27.1 / 41.3
+        - 4.29 / 4.75 / 3.94 / 4.85
+      * - preamplifier L 0.75, W 135, stage 2 L 0.75, W 60, 52 kohm
+        - 57.1 / 51.8 / 46.3 / 64.6
+        - 3.26 / 3.60 / 3.30 / 4.13
+      * - the same, stage 2 L 1, W 80
+        - 69.0 / 61.4 / 57.9 / 79.9
+        - 4.50 / 4.86 / 4.62 / 5.75
+      * - preamplifier 68 uA, W 153, 23.6 kohm, stage 2 L 1, W 60, 52 kohm, 2 pF and 1 pF
+        - 65.8 / 59.6 / 54.1 / 75.6
+        - 3.79 / 4.13 / 3.89 / 4.91
+      * - kept pair sizes with 2 pF input capacitors
+        - 62.6 / 56.7 / 51.9 / 71.0
+        - 3.21 / 3.51 / 3.28 / 4.08
+
+   Below L 0.75 the pair's gm/gds takes back what the input divider gains, a stage 2 load of 56 kohm or more loses gain at ff, 125 C, 1.62 V, an L 1 stage 2 gives 8 to 12% more A1*A2 for 20 to 36% more time constant, and 2 pF input capacitors give about 4% more gain. No sizing reached A1*A2 of 70 at ff, 125 C, 1.62 V with the hot crossing at res and cap high under 3.9 ns. With the retimed phase generator the settling bench gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - tau_fit, ns
+        - AZ2 delay, fitted time constants
+        - s
+        - A1
+        - A1*A2
+        - A1*A2*s
+        - stored level, V
+      * - tt
+        - 3.12
+        - 1.88
+        - 0.972
+        - 7.52
+        - 54.5
+        - 52.9
+        - 0.768
+      * - ss_cold
+        - 3.27
+        - 2.11
+        - 0.944
+        - 7.31
+        - 50.9
+        - 48.1
+        - 0.564
+      * - ff_hot
+        - 3.08
+        - 1.79
+        - 0.979
+        - 7.25
+        - 53.4
+        - 52.3
+        - 1.085
+      * - ss, -40 C, 1.98 V, res and cap high
+        - 3.05
+        - 2.00
+        - 0.973
+        - 8.07
+        - 62.6
+        - 60.9
+        - 0.624
+      * - ff, 125 C, 1.62 V, res and cap low
+        - 3.20
+        - 1.82
+        - 0.969
+        - 6.55
+        - 44.2
+        - 42.9
+        - 1.000
+      * - ss, -40 C, 1.62 V, res and cap low
+        - 2.51
+        - 2.10
+        - 0.991
+        - 6.96
+        - 45.6
+        - 45.2
+        - 0.564
+      * - ff, 125 C, 1.98 V, res and cap high
+        - 3.98
+        - 1.86
+        - 0.903
+        - 7.88
+        - 63.5
+        - 57.3
+        - 1.094
+
+   s is at least 0.903 everywhere, against 0.85. AZ2 opens only 1.79 to 1.88 time constants after AZ1 at tt, ff_hot and the hot crossings, because the phase generator follows the supply macro's faster stages. A1*A2*s reaches 60 only at ss, -40 C, 1.98 V, and is 42.9 to 57.3 elsewhere, so the ground macro keeps the specification's 0.5 mV and not the 0.30 mV aim, and signoff/pending says so. GND_HEADROOM_SENTENCE
+
 Rows of the ground macro
    ``signoff run signoff/sylis_gnd.toml`` ended SIGNOFF PASS on 2026-12-25 at commit 6e5149a, every row met and the planted fault caught, in 717 s on eight cores and 4145 CPU s (69.1 CPU-minutes, ``/usr/bin/time``), and gave the same figures in the clean-clone CI runs of 6e5149a and e4c5d2b. The trip ratio at code 4 is 0.871 to 1.015, 0.853 to 0.987 and 0.894 to 1.035 at tt, ss_cold and ff_hot (10 samples each). The residual offset at code 0 is -0.318 to 0.330, -0.309 to 0.305 and -0.393 to 0.417 mV (mean -/+ 3 sigma of 30 samples; sigma 0.108, 0.102 and 0.135 mV), so ff_hot keeps 0.083 mV of margin. The latency is 83.2, 81.1 and 85.1 ns, the wake 3.65, 3.70 and 3.60 us, the active current 136.7 uA at tt and the power-down current 0.096 uA at ff_hot. The model, run with the ground macro's own block parameters, trips -0.0003, 0.0463 and 0.0019 mV from the transistors. The function rows make no wrong decision, the worst code error at 27 C is 0.263 mV, the phase margin 98.1, 98.6 and 97.7 degrees, and the stretch rows give no false trip under 50 mV of ground bounce and 83.2, 70.3 and 100.1 uV of input noise. Held where BIASOK first rises (1.515, 1.515 and 1.530 V), the ramp rows give no early READY and no wrong first flag. The same run before the feedback transmission gate was widened (W 1.5 and 4 um) gave -0.377 to 0.397 mV at ff_hot and -0.372 to 0.351 mV at ss_cold.
 
@@ -591,11 +691,320 @@ Stability and the crossings
    The auto-zero loop's phase margin is 97.7 to 98.6 degrees at the three corners and 96.3 to 98.6 degrees at the four crossings (stability bench, loop gain 8.9 to 10.6). Every bench of the ground macro's own blocks ran once at the four crossings by ``make crossings`` (headroom, settling, release, fbswitch, stability and chain): every tail keeps its 0.15 V, every chain decision is right, and s and A1*A2*s stay short of the plan as above. The ground DAC's threshold at code 4 is 2.995 to 5.206 mV there (chain bench).
 
 
+Offset at every corner
+----------------------
+
+The offset rows of both macros run 30 samples at each of tt, ss_cold and ff_hot. Before the changes below, the supply macro's row gave -0.383 to 0.265, -0.43 to 0.29 and -0.40 to 0.28 mV there, with 0.07 mV of margin at ss_cold. The compare phase also reached only s = 0.774 of A1*A2 at ss_cold. The figures in this chapter come from ``signoff sim signoff/sylis.toml BENCH --corner C --samples 0`` and ``signoff sim signoff/review/crossings.toml BENCH --corner C --samples 0`` (and the same for sylis_gnd.toml and crossings_gnd.toml), 2026-12-25, on the sources of the commit that carries this chapter, unless a paragraph names another run.
+
+Stage bandwidth and the AZ2 delay
+   The settling bench now fits two equal poles to the settled fraction over the compare window, solving 1 - exp(-x)(1 + x) = s, and prints their time constant (tau_fit_ns), the AZ2 delay counted in it (az2_delay_fit) and the half cycle that two time constants of AZ2 delay and 3.4 of compare would need beside the measured switch overheads (half_cycle_ns). On the old sizes the fitted time constant was 3.67, 3.96 and 3.42 ns at tt, ss_cold and ff_hot, and AZ2 opened 2.22, 2.71 and 2.04 of them after AZ1. The half cycle needed 22.0, 24.4 and 20.2 ns of the 25 ns. ss_cold therefore lost its compare time to an AZ2 delay that grew faster than the stages slowed.
+
+   Bandwidth was bought with current at the same gain first. The preamplifier's load went from 27.5 to 22 kohm (l 57 to 45.3) with 5 uA into its mirror (50 uA of tail), and stage 2's from 37 to 27.7 kohm (l 76 to 57.5) with 4 uA (40 uA). The bias block gained one 1 uA output unit for each. The fitted time constant fell to 3.08, 3.31 and 2.88 ns, with A1*A2 70.7, 61.0 and 74.0.
+
+   The AZ2 delay is a res_high_po and MIM charge sensed by a restore inverter. At ss_cold the old delay was 1.32 times the tt delay, against 1.08 for the stages' time constant, because the inverter's output fell slowly once its input passed the trip point (1.83 ns from mid-supply to the inverter's output at ss_cold, 0.71 ns at tt). A shorter, faster restore inverter (w 1 and 1.5, l 0.5) made it worse (1.42), because its trip point at ss_cold rose above mid-supply. A strong pfet in the restore inverter trips high at tt and ff and near mid-supply at ss, -40 C, which offsets the slower gates there, and its gate becomes most of the timing capacitance. On the phase generator alone with estimated loads, p widths of 6, 10, 14 and 20 um gave ss_cold to tt ratios of 1.24, 1.19, 1.17 and 1.10 and ff_hot to tt ratios of 0.92, 0.93, 0.95 and 0.99. The restore inverter is now w 14 (pfet) and 0.84 (nfet) at l 1, the pull-up pfet w 3, and the resistor l 37 (34 kohm) with the 45 fF capacitor. Its crowbar current raises the phase generator's supply current from 16.8 to 19.2 uA at tt (phase bench). Break-before-make keeps 0.47 to 0.88 ns at the three corners, and AZ2 opens 31.4, 32.6 and 30.9 ns after CLK rises at tt, ss_cold and ff_hot, against 33.6, 36.3 and 32.3 ns before.
+
+   An earlier attempt on the old stages only shortened xr_late from l 118 to l 70. s reached 0.850 at ss_cold, but AZ2 then opened 5.6 ns after AZ1 at tt and the offset at tt widened from -0.275 to 0.287 mV to -0.314 to 0.330 mV, so it was not kept (design review case 30).
+
+   Stage 2's current then rose to 5 uA into its mirror (50 uA) at the same load, for 17% more A2 (attempt 2 below), and the preamplifier's to 6 uA (60 uA) with its load at 18.3 kohm (l 37.5), the same 0.55 V drop, because its own row failed at ss_cold (preamplifier row at ss_cold, below). The bias block's headroom replica of one preamplifier half follows the preamplifier: 1 uA through thirty 18.3 kohm loads, an input device of a thirtieth (w 1, l 0.5), and a tail of a sixtieth (w 0.5, l 1.5) mirrored from a half unit through a diode of the same density (w 0.5, l 3). BIASOK then rises at 1.48 to 1.54 V at the cold corners and crossings and at 1.575 to 1.597 V at the hot ones, where the replica now sets it (release bench), against 1.44 to 1.54 V before. That leaves 23 mV below the 1.62 V supply at ff, 125 C, 1.98 V with res and cap high, and the replica has not been run with mismatch. The settling and phase benches give:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - tau_fit, ns
+        - AZ2 delay, fitted time constants
+        - s
+        - A1
+        - A1*A2
+        - A1*A2*s
+        - half cycle needed, ns
+      * - tt
+        - 2.97
+        - 2.01
+        - 0.978
+        - 8.53
+        - 80.9
+        - 79.1
+        - 18.1
+      * - ss_cold
+        - 3.22
+        - 2.18
+        - 0.947
+        - 7.98
+        - 71.3
+        - 67.5
+        - 20.4
+      * - ff_hot
+        - 2.74
+        - 2.04
+        - 0.988
+        - 8.72
+        - 82.1
+        - 81.2
+        - 16.5
+      * - ss, -40 C, 1.98 V, res and cap high
+        - 3.19
+        - 1.94
+        - 0.967
+        - 8.53
+        - 82.1
+        - 79.3
+        - 19.3
+      * - ff, 125 C, 1.62 V, res and cap low
+        - 2.74
+        - 2.15
+        - 0.985
+        - 8.13
+        - 71.3
+        - 70.2
+        - 16.9
+      * - ss, -40 C, 1.62 V, res and cap low
+        - 2.55
+        - 2.10
+        - 0.990
+        - 7.54
+        - 62.9
+        - 62.2
+        - 16.4
+      * - ff, 125 C, 1.98 V, res and cap high
+        - 3.48
+        - 2.15
+        - 0.938
+        - 9.38
+        - 96.3
+        - 90.3
+        - 20.7
+
+   AZ2 opens 2.01 to 2.18 fitted time constants after AZ1 at the three corners and 1.94 to 2.15 at the crossings, and s is at least 0.938 everywhere, against 0.85. At ff, 125 C, 1.62 V the preamplifier's stored level is 0.969 V with 0.315 V of tail VDS, and at ss, -40 C, 1.62 V with res and cap low the tails keep 0.43 V (headroom bench). The feedback switch is at most 1.41 kohm within 0.1 V of the stored level at ss_cold (fbswitch bench). The latency row stays at LATENCY_FINAL ns.
+
+Preamplifier row at ss_cold
+   With the preamplifier at 50 uA and 22 kohm, the preamplifier's own row failed at ss_cold (-0.589 to 0.477 mV against 0.5 mV, sigma 0.178 mV, ``signoff run signoff/sylis_preamp.toml``), while it had passed with the 60 uA of attempt 3 below. Its bench reads the preamplifier's output step from the end of auto-zero to the decision, which the chain's stage 2 stores but the row does not, and much of it is what the auto-zero loop has not settled when AZ1 opens. That part falls exponentially with the loop's gm over C_IN, so 20% more gm shrinks it far more than 20%. At 60 uA with the load cut to 18.3 kohm, so that the drop and the headroom stay, the row at ss_cold gave -0.345 to 0.359 mV (sigma 0.117 mV, ``signoff sim signoff/sylis_preamp.toml preamp --corner ss_cold --samples 30``), and the phase generator's resistor went from l 43 to l 37 to keep AZ2 at two of the faster time constants.
+
+Offset budget
+   scripts/offset_budget.py (``make offset-budget``) runs the offset bench with its 30 samples and then reruns each sample's deck with the kit's mismatch turned off everywhere except in one block. The kit's device subcircuits read mismatch_factor from the scope they are instanced in, so a ``.param mismatch_factor=1`` inside one block's subcircuit, under a global 0, turns its mismatch on alone, and every random draw keeps its place in the sequence. With all six blocks turned on the rerun gives the signoff figure to every digit (sample 1 at tt, -0.0699723 mV). The same bench without mismatch gives the systematic part, and benches/memory.sp (``make review``) the memory of the previous input: the offset searched with each decision one cycle after a decision 2 mV above threshold and then 2 mV below, half the difference printed as memory_mv.
+
+   On the old sizes at tt (commit d81b1f3, before the latch was balanced), the chain's 30 samples gave a mean of -0.059 mV and a sigma of 0.108 mV. The preamplifier's mismatch alone gave a sigma of 0.064 mV, the latch's 0.081 mV, stage 2's 0.0066 mV, the DAC's 0.0041 mV and the bias block's and phase generator's together 0.0038 mV, 0.104 mV as a root sum of squares. The drawn latch alone has a sigma of 3.86 mV at its inputs, which through A1*A2*s of 67.8 predicts 0.057 mV, so in the chain the latch counts 1.4 times what the latch-alone bench predicts. Its layout offset also counts more. Without mismatch the chain gave -0.046, -0.055 and -0.049 mV at tt, ss_cold and ff_hot, and -0.022, -0.005 and -0.015 mV with only the latch balanced (``signoff sim signoff/sylis.toml offset --samples 0`` on copies of d81b1f3 and of the latch's balanced drawing), so the latch's -1.1 mV moved the input by 0.024 to 0.050 mV against 0.016 mV predicted. The sigma doubled when the latch was drawn because the latch's share is about as large as the preamplifier's. With the latch simulated from its schematic on the same sources (a scratch copy of the configuration without the latch's layout entry, the same script), the chain's sigma at tt was 0.084 mV, the preamplifier's share 0.064 mV and the latch's 0.042 mV. Drawing the latch therefore doubled its own share, from 0.042 to 0.081 mV, while the preamplifier's stayed at 0.064 mV. The mean of -0.059 mV at tt was mostly the systematic part (-0.046 mV), and the rest lies within the 0.020 mV standard error of a 30-sample mean. Balancing the latch removed 0.024 to 0.050 mV of the systematic part at the three corners, and the faster stages with the retimed AZ2 most of what was left: the final sizes give -0.014, -0.005 and -0.006 mV without mismatch.
+
+   The budget of the final sizes (``python3 scripts/offset_budget.py sylis --corner C --groups preamp,stage2,latch``, 30 samples at each corner, with the whole chain in the same run, 2026-12-25; memory from benches/memory.sp):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Term, 3 sigma or shift, mV
+        - Plan
+        - tt
+        - ss_cold
+        - ff_hot
+      * - latch mismatch alone, through A1*A2*s
+        - 0.18
+        - 0.142
+        - 0.167
+        - 0.147
+      * - stage 2 mismatch alone (its switch injection and its pair)
+        - 0.03
+        - 0.020
+        - 0.028
+        - 0.022
+      * - preamplifier mismatch alone (its unstored residue)
+        - 0.03
+        - 0.153
+        - 0.151
+        - 0.159
+      * - memory, offset shift per 2 mV of previous decision
+        - 0.05
+        - 0.052
+        - 0.082
+        - 0.021
+      * - systematic, no mismatch
+        - 0.1
+        - -0.014
+        - -0.005
+        - -0.006
+      * - root sum of squares of the three shares
+        -
+        - 0.210
+        - 0.227
+        - 0.218
+      * - whole chain, 3 sigma
+        - 0.36 to 0.4
+        - 0.194
+        - 0.186
+        - 0.203
+      * - whole chain, mean
+        -
+        - -0.007
+        - -0.000
+        - -0.005
+      * - A1*A2*s (settling bench)
+        - 60 or more
+        - 89.5
+        - 75.3
+        - 92.4
+      * - half cycle needed, ns
+        - 25
+        - 19.6
+        - 21.9
+        - 17.9
+
+   The planned figures are those of the architecture's budget (3 sigma): latch 0.18 mV, stage 2's switch injection 0.03 mV, the preamplifier's unstored residue 0.03 mV, memory 0.05 mV and systematic 0.1 mV. The preamplifier's share is five times its plan and now the largest random term with the latch's. The shares do not add exactly: the search takes discrete steps, and the memory of the previous decision makes its result depend on its path, so single samples cluster at the search's grid points (five of thirty at ss_cold at +0.052 mV). The whole chain less the sum of the shares reaches 0.065 mV in one sample at ss_cold. Memory fell with the faster stages, from 0.092, 0.118 and 0.038 mV at tt, ss_cold and ff_hot on the old sizes with the balanced latch (commit 72e9456) to 0.052, 0.082 and 0.021 mV.
+
+Attempts at 0.30 mV
+   Each attempt is the offset row's bench with its 30 samples at each corner (``signoff sim signoff/sylis.toml offset --corner tt,ss_cold,ff_hot --samples 30``), mean -/+ 3 sigma at tt, ss_cold and ff_hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sizes
+        - tt, mV
+        - ss_cold, mV
+        - ff_hot, mV
+        - A1*A2*s at tt, ss_cold, ff_hot
+      * - before (d81b1f3)
+        - -0.383 to 0.265
+        - -0.43 to 0.29
+        - -0.40 to 0.28
+        - 67.8, 49.2, 75.1
+      * - 1: preamplifier 50 uA at 22 kohm, stage 2 40 uA at 27.7 kohm, AZ2 retimed
+        - -0.310 to 0.240
+        - -0.320 to 0.261
+        - -0.326 to 0.256
+        - 68.4, 56.6, 72.6
+      * - 2: stage 2 at 50 uA, A2 up by 17%
+        - -0.287 to 0.257
+        - -0.306 to 0.294
+        - -0.353 to 0.333
+        - 80.0, 67.1, 82.9
+      * - 2 with the balanced latch
+        - -0.261 to 0.271
+        - -0.255 to 0.272
+        - -0.324 to 0.353
+        -
+      * - 3: preamplifier at 60 uA, load drop 0.66 V, A1 up by 13% (not kept)
+        - -0.255 to 0.263
+        - -0.234 to 0.257
+        - -0.264 to 0.282
+        - 89.5, 75.3, 92.4
+      * - kept: 2 with the balanced latch, the headroom replica and AZ2 at 40 kohm (the row in CI)
+        - -0.195 to 0.205
+        - -0.202 to 0.201
+        - -0.255 to 0.293
+        - 79.7, 66.6, 82.7
+
+   Attempt 3 met 0.30 mV at every corner but was not kept. Its 0.66 V load drop leaves the preamplifier's tail 0.235 V at ff, 125 C, 1.62 V, and once the bias block's headroom replica was scaled to that preamplifier (1 uA through thirty 22 kohm loads, its tail at the new density), BIASOK no longer rose at all at that crossing and rose only at 1.74 V at ff_hot (release bench). A first scaling of the replica fed its tail half the current and let BIASOK rise at 1.41 V, and the rows of attempt 3 in ``signoff run`` (-0.200 to 0.198 mV at the three corners, active current 154.2 uA) were made with that wrong replica. The kept sizes therefore have attempt 2's 0.55 V drop, with the replica at the preamplifier's real density and the detector's 0.16 V reference. Their row (``signoff run signoff/sylis.toml``) gives -0.195 to 0.205, -0.202 to 0.201 and -0.255 to 0.293 mV, within the 0.30 mV aim at every corner, but with only 0.007 mV to spare at ff_hot. That margin is smaller than the spread of a 30-sample bound itself: the chain of attempt 3 gave bounds 0.06 to 0.08 mV apart in two 30-sample runs whose mismatch draws were shifted by the replica's change to the bias block's device count (the replica does not touch the chain), and the kept sizes gave -0.324 to 0.353 mV at ff_hot before the replica was added. Each attempt was therefore judged also by A1*A2*s and s, and the aim is met by the row's run, not by a margin that survives another draw. A latch with more area was not tried, since the drawn latch was balanced in the same work and the preamplifier's share is as large as the latch's.
+
+Latch sides balanced
+   A comparison of the drawn latch with its own mirror image about the axis showed three parts that are not mirrored, and every extracted difference between the two sides came from one of them. The four riser links below the cell are stacked op, dp, dn, on, and only the lowest had a ground strip beside it. On that account on had 0.119 fF more to VSS than op, op 0.038 fF more to dp and dn than on had to dn and dp, and LCLK 0.024 fF more to op than to on. Reversing the link order reversed the signs, which located the cause. A ground strip now runs 0.8 um outside each outer link on met1 over a tap, on met2 and on met4, with every riser carried under both. The INP and INN tracks between the input pair rows cross, which cannot be mirrored, and the lower track saw the tail bus while the upper saw the drain runs above (0.017 fF more to tail on INP, 0.016 fF more to VSS on INN). A met2 tail guard now runs outside each track, tied to the tail column on the axis. The crossing of qb and DEC between the NOR gates is left as drawn: both are static while the latch regenerates, their sums onto op and on agree within 0.0014 fF, and averaging them in the extracted netlist moved the latch by 0.005 mV. The change adds 1.5 fF to op and on, 0.68 fF to dp and dn and 0.39 fF to INP and INN, and the cell's area falls from 728.6 to 720.9 um2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Extracted pair, fF
+        - Before
+        - After
+      * - op and on to VSS
+        - 5.5976 / 5.7162
+        - 7.0025 / 7.0023
+      * - dn to op and dp to on
+        - 3.5083 / 3.4701
+        - 3.5436 / 3.5436
+      * - LCLK to op and on
+        - 0.9826 / 0.9590
+        - 0.9532 / 0.9530
+      * - op and on to tail
+        - 0.0902 / 0.0724
+        - 0.0728 / 0.0726
+      * - INP and INN to tail
+        - 1.2118 / 1.1946
+        - 1.7350 / 1.7368
+      * - INP and INN to VSS
+        - 1.0013 / 1.0169
+        - 1.0041 / 1.0014
+
+   ``make latch-alone`` now runs two rows of signoff/review/latch_alone.toml at tt, ss_cold and ff_hot, the latch alone without mismatch and its sigma over 30 samples. It gives 0.016, -0.022 and 0.055 mV without mismatch (-1.124, -0.915 and -1.348 mV before, 0.013, -0.009 and 0.018 mV on the schematic) and a sigma of 3.77, 3.39 and 3.93 mV (run of 2026-12-25, 8 min 45 s with two workers). The latch row gives -0.215 to 0.227 mV (-0.229 to 0.213 mV before), and the latch's own row without mismatch 0.002, 0.023 and 0.019 mV. The planted fault, LCLK widened over the op riser, still adds 1.14 fF to op and moves the latch alone from +0.016 to +21.7 mV at tt, and the row without mismatch to 0.31, 0.29 and 0.35 mV, outside its 0.1 mV bound by at least 0.188 mV. These latch figures come from ``signoff run signoff/sylis_latch.toml`` and ``make latch-alone`` on the balanced latch with the preamplifier and stage 2 of commit d81b1f3.
+
+DAC compare-phase loss
+   The loss comes from the preamplifier, not from the DAC. When the compare switches close at zero strap current, the VTH plate steps by the threshold and the SNP plate does not move. The preamplifier output then moves by about 8.5 mV a code (59 mV at code 7) with its own time constant of about 6.4 ns, and is still moving 1 ns before the decision. The gate-drain capacitance of the input pair pulls charge from the gates as the output moves, and that charge is drawn from the plates through the input capacitors and the compare switches. At the reading, the p plate draws 0.8 to 0.9 nA a code less than the n plate (3.1 nA at code 4, 6.4 nA at code 7). Each plate sees 2.51 kohm of tap tree and compare switch plus 1.003 kohm for every string unit between its tap and SENSE_P or SENSE_N. The current grows with the code and so does the resistance it flows through, so the loss grows about as the square of the code.
+
+   The loss needs a plate step that differs between the two plates, so it is absent at the trip point. There the strap drop equals the threshold, both plates make the same step through equal resistances, the preamplifier output does not move, and no Miller current flows. The code bench shows the trip points stepping by 1.000 mV from code 1 to code 7, within its search step of 16 uV, with no term in the square of the code. The DAC bench reads the plates with zero strap current, which is the condition that shows the loss.
+
+   The runs read SNP minus VTH 1 ns before the decision and subtract the same difference read 16 ns earlier, at the end of auto-zero, when the compare switches are open. Each candidate was removed in turn on a scratch copy.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Code 0 (mV)
+        - Code 4 (mV)
+        - Code 7 (mV)
+      * - drawn DAC and preamplifier as in the DAC bench
+        - -0.0009
+        - -0.0206
+        - -0.0730
+      * - strap drop equal to the threshold (1 mV a code)
+        - -0.0009
+        - -0.0003
+        - +0.0006
+      * - p plate held during auto-zero at the DC level of VTH, so neither plate makes a step
+        - -0.0008
+        - -0.0004
+        - -0.0016
+      * - ideal compare switches (600 ohm, no charge injection)
+        - -0.0008
+        - -0.0185
+        - -0.0633
+      * - input pair drains held by a cascode at 1.45 V, so no Miller current
+        - -0.0009
+        - +0.0004
+        - +0.0001
+      * - DAC alone with ideal 150 fF plates and 600 ohm switches
+        - 0.0000
+        - +0.0002
+        - -0.0057
+
+   The other candidates were ruled out as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Code 0
+        - Code 4
+        - Code 7
+      * - string drop SENSE_P to tap7 at the end of auto-zero (mV)
+        - 6.9906
+        - 6.9905
+        - 6.9905
+      * - IB_DAC (V)
+        - 0.659680
+        - 0.659680
+        - 0.659679
+      * - output resistance at VTH, 100 nA drawn (ohm)
+        - 2513.6
+        - 6525.7
+        - 9533.9
+      * - output resistance at SNP, 100 nA drawn (ohm)
+        - 2513.6
+        - 6518.6
+        - 9522.3
+      * - plate current at the reading, VTH and SNP (nA)
+        - 27.38 and 27.27
+        - 17.35 and 20.45
+        - 62.49 and 68.90
+      * - preamplifier output PRE_P minus PRE_N at the reading (mV)
+        - -0.06
+        - -34.1
+        - -59.3
+
+   The sink current does not move with the code, and the two trees differ by at most 11.6 ohm. The common part of the plate current, 11 to 27 nA at the reading, therefore gives at most 0.3 uV across that difference. The charge injection of the compare switches accounts for about an eighth of the loss. The differential plate current times the path resistance gives 0.0003, 0.020 and 0.061 mV at codes 0, 4 and 7, against the 0.0009, 0.0206 and 0.0730 mV that were read. Single current samples carry about 10 nA of ringing in common, so they give the size and not an exact figure. A DAC alone with plain plates settles, and the loss disappears once the input pair drains are held still. The Miller current of the preamplifier input pair is therefore the cause.
+
+   At the other corners the loss at code 7 is -0.154 mV at ss_cold (threshold 5.48 mV) and -0.049 mV at ff_hot (threshold 9.24 mV). At ss_cold, a strap drop of 1 mV a code lies 0.11 mV a code above the threshold. The residue then falls to +0.023 mV at code 7, in proportion to what is left of the differential step. At ff_hot the string drop at the end of auto-zero falls from 9.2648 mV at code 0 to 9.2487 mV at code 7. A small code-dependent DC term therefore appears at 125 C. It is outside the tt row and was not traced further.
+
+   The design is left as it is. The loss cannot be removed in the DAC. The part that goes as the square of the code flows through c times R_U, and R_U is set by the 1 mV step and I_DAC. Wider tree switches would shrink only the 2.51 kohm part, and halving it would take an estimated eighth off the code 7 figure (not simulated) at the cost of more switch charge and a redrawn tree. Cascoding the preamplifier input pair removes the loss in the scratch run, but it changes another drawn cell and needs headroom between the stored level and the tail, which the low-supply crossing does not have to spare (stored level 0.959 V and tail VDS 0.33 V at ff, 125 C, 1.62 V). The threshold that the comparator trips at is unaffected in any case. The row keeps 0.42 mV of margin.
+
+   These runs were made on scratch copies of the old sizes (commit d81b1f3) at tt with ``signoff sim --samples 0``, 2026-12-25, and read SNP minus VTH 1 ns before the decision less the same difference at the end of auto-zero. With the faster preamplifier of this chapter the DAC row (the worst of codes 0 to 7 at tt) gives 0.051 mV against 0.078 mV before (``signoff run signoff/sylis_dac.toml``, 2026-12-25).
+
 Open points
 -----------
-
-Phase generator margins and the settled fraction
-   Loaded by the extracted preamplifier, stage 2 and the latch, the phase generator gives a least break-before-make gap of 0.47 ns at ff_hot and AZ2 6.90 ns after AZ1 there. At ss_cold the compare switches close at 38.7 ns, which leaves 11.3 ns of compare against the 15 ns of the timing plan (phase bench, three corners). Both the phase delays and the stage time constants are made of res_high_po and MIM, so with res and cap high AZ2 opens later just as the stages need longer to settle. With the switch lines from the phase generator, the settled fraction is 0.754 at ss_cold (settling bench) and 0.784 at ff, 125 C, 1.98 V with res and cap high (``make crossings``), against the 0.85 of the design review's case 1. Every row holds at those corners. One attempt was made on a copy of the phase generator: shortening xr_late from l 118 to l 70 (74 kohm) raised s to 0.850 at ss_cold and 0.872 at the crossing, but AZ2 then opened only 5.6 ns after AZ1 at tt, and the offset_code0 spread at tt widened from -0.275 to 0.287 mV to -0.314 to 0.330 mV (``signoff sim signoff/sylis.toml offset --corner tt --samples 30``, 1 pF schematic). The change was not kept. AZ1 and AZ1_B differ by one inverter delay, and the phase generator has been run with no mismatch samples.
 
 Fingers on the extraction
    The extraction simulates each finger as its own device, where the schematic has one device with nf. At ss_cold the preamplifier then runs at 26.3 uA of tail current against 29.9 uA on the schematic, while at tt the two agree. The stability bench first read gm from one nf=4 copy of the input device, which carries 1.5% more current than the four drawn fingers at ss_cold, and in a loop gain of 10 that error became 13% (10.6 against 9.2). The bench now reads gm from copies of the four drawn fingers.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, whose figures come from signoff/sylis_gnd.toml and its review runs. Drawing stage 2, the latch and the DAC added cases 23 to 28. The review of the plan for the offset at every corner and for CI on two cores holds cases 29 to 32, of which cases 31 and 32 are below. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, whose figures come from signoff/sylis_gnd.toml and its review runs. Drawing stage 2, the latch and the DAC added cases 23 to 28. The review of the plan for the offset at every corner and for CI on two cores holds cases 29 to 32, and three minor findings beside them close the table. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -152,13 +152,38 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - check
      - The offset search, which the offset, stage 2 and latch rows share, starts after two auto-zero cycles instead of four and takes nine steps instead of eleven (8 uV of resolution). Rows, corners and samples are unchanged.
      - the bench CPU record and the CI time in the design notes.
+   * - 29
+     - offset_code0 and gnd_offset_code0 named no corners, so signoff ran their 30 samples at tt only, where ss_cold kept 0.07 mV of margin. A repair that helped tt and hurt ss_cold would have passed.
+     - serious
+     - Both locked rows name tt, ss_cold and ff_hot. The offset is split into the share of each block's mismatch by scripts/offset_budget.py. The supply macro's row gives -0.195 to 0.205, -0.202 to 0.201 and -0.255 to 0.293 mV, within the 0.30 mV aim at every corner, with 0.007 mV to spare at ff_hot, and the design notes record three attempts.
+     - offset_code0 and gnd_offset_code0, 30 samples at each of the three corners, and ``make offset-budget``.
+   * - 30
+     - The settled fraction s was 0.774 at ss_cold and 0.784 at ff, 125 C, 1.98 V with res and cap high, against 0.85, and a half cycle with AZ2 two time constants after AZ1 and 3.4 of compare did not fit where the stage time constant exceeded 4 ns.
+     - serious
+     - More current at the same gain in both stages (preamplifier 40 to 60 uA with its load 27.5 to 18.3 kohm, stage 2 30 to 50 uA with 37 to 27.7 kohm), which brings the fitted time constant to 3.0 to 3.5 ns at the corners and at most 3.8 ns at the crossings, and a phase generator whose AZ2 delay follows it: a strong-p restore inverter whose gate is most of the timing capacitance, a wider pull-up and a 34 kohm resistor. On the supply macro AZ2 opens 2.01 to 2.18 fitted time constants after AZ1 at the three corners and 1.94 to 2.15 at the crossings, and s is 0.947 to 0.988 at the corners and 0.938 to 0.990 at the crossings. On the ground macro s is 0.903 to 0.991 everywhere, with AZ2 1.79 to 2.11 time constants after AZ1.
+     - the settling bench (a1a2, settled_s, tau_fit_ns, az2_delay_fit, half_cycle_ns) and the phase bench at every corner and crossing (``make review``, ``make crossings``), and the latency row.
    * - 31
      - The ground chain's gain does not reach A1*A2*s of 60: A = (gm/ID) x load drop, with gm/ID about 14 for the PMOS pairs.
      - serious
-     - Open in part: A1*A2*s is 48.3, 38.0 and 49.1 at tt, ss_cold and ff_hot. The ground macro therefore holds the specification's 0.5 mV, as the plan allows, and not the 0.30 mV aim: -0.318 to 0.330, -0.309 to 0.305 and -0.393 to 0.417 mV at tt, ss_cold and ff_hot with 30 samples a corner.
+     - Open in part. The ground preamplifier's pair moved to W 100, L 0.75 with a 27.5 kohm load, which with the retimed phases brings s to 0.903 to 0.991 at every corner and crossing, but A1*A2*s is 52.9, 48.1 and 52.3 at tt, ss_cold and ff_hot. A resized stage 2 (W 60, L 0.75) gave more gain but widened the offset row beyond 0.5 mV at ff_hot, and was not kept. The ground macro therefore holds the specification's 0.5 mV, as the plan allows, and not the 0.30 mV aim, and signoff/pending lists it with its figures (-0.279 to 0.346, -0.238 to 0.294 and -0.340 to 0.435 mV at tt, ss_cold and ff_hot, 30 samples a corner).
      - the settling review run and gnd_offset_code0 at every corner.
    * - 32
      - A clean-clone CI with the offset rows at every corner used 314 CPU-minutes in 44.1 minutes on eight cores, more than two and a half hours on a machine of two cores against CI's 120 minutes. Six configurations ran at once with a worker per core each, and every layout fault reran its row's 30 or 90 mismatch samples.
      - serious
      - ``make signoff`` runs one configuration at a time with a worker per core, the longest first, and the flow's OpenROAD on one thread. The layout faults of the preamplifier, stage 2 and the latch aim at the project's own rows of the same bench without mismatch at each corner, bounded at 0.1 mV. The trip search covers 0.4 to 1.9 times the threshold in ten steps, the function ramp takes nine decisions, the trip bench steps at most 2 ns, and the code, DAC and preamplifier benches, which took 0.1 ns steps throughout, at most 0.5, 0.5 and 0.25 ns, each chosen by a run before and after. Rows, corners and samples are unchanged.
      - the elapsed and CPU time that ``.ci/run`` prints at its end, within 200 CPU-minutes, and doc/bench_cpu.rst.
+   * - minor
+     - The drawn latch alone decided at -1.1 mV without mismatch against 0.01 mV on its schematic, because its two sides were loaded unequally (op and on to VSS 0.12 fF apart).
+     - check
+     - Ground strips outside both outer riser links and tail guards outside both input tracks. The latch alone now decides at 0.016, -0.022 and 0.055 mV at tt, ss_cold and ff_hot without mismatch, and every pair of couplings of the two sides agrees within 0.003 fF except the crossing of qb and DEC, which is static while the latch regenerates.
+     - ``make latch-alone``, which runs the latch alone without mismatch and with 30 samples at the three corners, and latch_offset_systematic.
+   * - minor
+     - The turn-rounds of the ground macro carry 8 uA and the bias block draws 5.6 uA, so the current budget starts from the measured figures, not the planned 6 and 3 uA.
+     - check
+     - The budget starts from the measured current. The faster stages and the phase generator's restore inverter raise the supply macro's active current from 112.4 to 145.6 uA at tt, against the 170 uA limit.
+     - active_current and gnd_active_current at tt.
+   * - minor
+     - The added rows and the ground macro pushed CI toward 35 minutes on eight cores at the CPU time of the run before.
+     - check
+     - The stage 2 and latch rows keep their 30 samples at tt only, because the whole-chain offset rows already run 30 samples at every corner with the drawn cells.
+     - the CPU time that ``.ci/run`` prints, and doc/bench_cpu.rst.

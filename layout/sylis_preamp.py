@@ -7,7 +7,7 @@ from draw import PFET_REACH, SD, box, centred, fingers, gate_contact, implant, l
 CAP_SIDE = 27.4
 
 # load body in um, equal to l of xrloadp and xrloadn
-LOAD_BODY = 57.0
+LOAD_BODY = 37.5
 
 # floorplan in um, mirrored about x = 0 wherever the two halves match
 EDGE = 31.6

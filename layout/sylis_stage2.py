@@ -7,7 +7,7 @@ from draw import PFET_REACH, SD, box, fingers, gate_contact, label, stack, write
 CAP_SIDE = 11.0
 
 # load body in um, equal to l of xrloadp and xrloadn
-LOAD_BODY = 76.0
+LOAD_BODY = 57.5
 
 # floorplan in um, mirrored about x = 0 wherever the two halves match
 EDGE = LOAD_BODY / 2 + HEAD + 0.6 + 0.41

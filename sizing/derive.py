@@ -27,9 +27,9 @@ MIM = 2e-15
 RULES = [
     # gm/id targets
     dict(kind="gmid", cell="sylis_preamp", instances=["xminp", "xminn"],
-         device="nfet_01v8", length=0.5, gmid=20, current=20e-6),
+         device="nfet_01v8", length=0.5, gmid=18.5, current=30e-6),
     dict(kind="gmid", cell="sylis_stage2", instances=["xminp", "xminn"],
-         device="nfet_01v8", length=0.5, gmid=20, current=15e-6),
+         device="nfet_01v8", length=0.5, gmid=18, current=25e-6),
     dict(kind="gmid", cell="sylis_bias", instances=["xmn1"],
          device="nfet_01v8", length=1, gmid=25, span=(24, 26), current=1e-6),
     # the eight units share the 1 uA of their branch
@@ -38,11 +38,11 @@ RULES = [
 
     # mirrors
     dict(kind="mirror", cell="sylis_preamp", instances=["xmtail"],
-         device="nfet_01v8", length=1, current=40e-6),
+         device="nfet_01v8", length=1, current=60e-6),
     dict(kind="mirror", cell="sylis_preamp", instances=["xmbias"],
-         device="nfet_01v8", length=1, current=4e-6),
+         device="nfet_01v8", length=1, current=6e-6),
     dict(kind="mirror", cell="sylis_stage2", instances=["xmtail"],
-         device="nfet_01v8", length=1, current=30e-6),
+         device="nfet_01v8", length=1, current=50e-6),
     dict(kind="mirror", cell="sylis_bias", instances=["xmp1", "xmp2", "xmib_*", "xmhrp"],
          device="pfet_01v8", length=4, current=1e-6),
     dict(kind="mirror", cell="sylis_dac", instances=["xmdiode", "xmsink"],
@@ -60,8 +60,8 @@ RULES = [
          device="pfet_01v8", length=0.5, node="top", ron=None, reason="leakage"),
 
     # resistors
-    dict(kind="resistor", cell="sylis_preamp", instances=["xrloadp", "xrloadn"], ohms=27.5e3, width=0.69),
-    dict(kind="resistor", cell="sylis_stage2", instances=["xrloadp", "xrloadn"], ohms=37e3, width=0.69),
+    dict(kind="resistor", cell="sylis_preamp", instances=["xrloadp", "xrloadn"], ohms=18.3e3, width=0.69),
+    dict(kind="resistor", cell="sylis_stage2", instances=["xrloadp", "xrloadn"], ohms=27.7e3, width=0.69),
     dict(kind="resistor", cell="sylis_dac", instances=["xru*", "xrr*"], count=14, ohms=1e3, width=1.41),
     dict(kind="resistor", cell="sylis_bias", instances=["xrref*"], count=72, ohms=1e3, width=1.41),
 
@@ -70,15 +70,15 @@ RULES = [
     dict(kind="capacitor", cell="sylis_stage2", instances=["xcoutp", "xcoutn"], farads=0.25e-12),
 
     # the ground macro's own cells, from the pfet tables
-    # l 0.75 for less gate and drain load at the same gain
+    # the preamplifier's pair at l 0.75 for less gate and drain load at the same gain
     dict(kind="gmid", cell="sylis_gpreamp", instances=["xminp", "xminn"],
          device="pfet_01v8_lvt", length=0.75, gmid=13.5, current=30e-6),
     dict(kind="gmid", cell="sylis_gstage2", instances=["xminp", "xminn"],
-         device="pfet_01v8_lvt", length=0.75, gmid=14, current=15e-6),
+         device="pfet_01v8_lvt", length=1, gmid=12, current=15e-6),
     dict(kind="mirror", cell="sylis_gpreamp", instances=["xmtail"],
          device="pfet_01v8", length=1, current=60e-6),
     dict(kind="mirror", cell="sylis_gpreamp", instances=["xmpdiode"],
-         device="pfet_01v8", length=1, current=4e-6),
+         device="pfet_01v8", length=1, current=6e-6),
     dict(kind="mirror", cell="sylis_gstage2", instances=["xmtail"],
          device="pfet_01v8", length=1, current=30e-6),
     dict(kind="mirror", cell="sylis_gdac", instances=["xmdiode", "xmturn"],
@@ -88,14 +88,14 @@ RULES = [
     # the nmos of the feedback gate carries the stored level at ss, -40 c, 0.55 v, and 0.1 v above
     dict(kind="switch", cell="sylis_gpreamp", instances=["xmfbp", "xmfbn"],
          device="nfet_01v8", length=0.15, node=0.65, ron=2e3),
-    # plate time constant under 1 ns with the 2 pF input capacitor, plates near ground
+    # plate time constant under 1 ns with the 1.5 pF input capacitor, plates near ground
     dict(kind="switch", cell="sylis_gpreamp", instances=["xmsensep", "xmsensen", "xmcmpp", "xmcmpn"],
-         device="nfet_01v8", length=0.15, node=0.0, ron=1e-9 / 2e-12),
+         device="nfet_01v8", length=0.15, node=0.0, ron=1e-9 / 1.5e-12),
     dict(kind="resistor", cell="sylis_gpreamp", instances=["xrloadp", "xrloadn"], ohms=27.5e3, width=0.69),
-    dict(kind="resistor", cell="sylis_gstage2", instances=["xrloadp", "xrloadn"], ohms=52e3, width=0.69),
+    dict(kind="resistor", cell="sylis_gstage2", instances=["xrloadp", "xrloadn"], ohms=46.7e3, width=0.69),
     dict(kind="resistor", cell="sylis_gdac", instances=["xru*", "xrr*"], count=14, ohms=1e3, width=1.41),
-    dict(kind="capacitor", cell="sylis_gpreamp", instances=["xcinp", "xcinn"], farads=2e-12),
-    dict(kind="capacitor", cell="sylis_gstage2", instances=["xcoutp", "xcoutn"], farads=1e-12),
+    dict(kind="capacitor", cell="sylis_gpreamp", instances=["xcinp", "xcinn"], farads=1.5e-12),
+    dict(kind="capacitor", cell="sylis_gstage2", instances=["xcoutp", "xcoutn"], farads=0.5e-12),
 
     # phase drivers
     dict(kind="delay", cell="sylis_phase", instances=["xsense_driver_*", "xcompare_driver_*"],

@@ -109,29 +109,39 @@ xminj pb start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1
 
 * headroom replica of one preamplifier half at 1 ua
 xmhbp hbias pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half mirror unit
-xmhbias hbias hbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail diode density of the preamplifier
-xmhtail htail hbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ preamplifier tail over 40
-xmhin hout hout htail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ preamplifier input over 20
-xrhload1 VDD hl1 VSS sky130_fd_pr__res_high_po w=0.69 l=57 $ twenty preamplifier loads
-xrhload2 hl1 hl2 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload3 hl2 hl3 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload4 hl3 hl4 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload5 hl4 hl5 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload6 hl5 hl6 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload7 hl6 hl7 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload8 hl7 hl8 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload9 hl8 hl9 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload10 hl9 hl10 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload11 hl10 hl11 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload12 hl11 hl12 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload13 hl12 hl13 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload14 hl13 hl14 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload15 hl14 hl15 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload16 hl15 hl16 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload17 hl16 hl17 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload18 hl17 hl18 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload19 hl18 hl19 VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrhload20 hl19 hout VSS sky130_fd_pr__res_high_po w=0.69 l=57
+xmhbias hbias hbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail diode density of the preamplifier at half the tail current
+xmhtail htail hbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ preamplifier tail over 60
+xmhin hout hout htail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamplifier input over 30
+xrhload1 VDD hl1 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5 $ thirty preamplifier loads
+xrhload2 hl1 hl2 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload3 hl2 hl3 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload4 hl3 hl4 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload5 hl4 hl5 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload6 hl5 hl6 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload7 hl6 hl7 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload8 hl7 hl8 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload9 hl8 hl9 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload10 hl9 hl10 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload11 hl10 hl11 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload12 hl11 hl12 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload13 hl12 hl13 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload14 hl13 hl14 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload15 hl14 hl15 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload16 hl15 hl16 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload17 hl16 hl17 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload18 hl17 hl18 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload19 hl18 hl19 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload20 hl19 hl20 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload21 hl20 hl21 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload22 hl21 hl22 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload23 hl22 hl23 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload24 hl23 hl24 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload25 hl24 hl25 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload26 hl25 hl26 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload27 hl26 hl27 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload28 hl27 hl28 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload29 hl28 hl29 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload30 hl29 hout VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 
 * headroom reference, about 0.16 v at 27 c
 xmhrp href pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -176,9 +186,13 @@ xmib_pre_1 IB_PRE pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 xmib_pre_2 IB_PRE pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib_pre_3 IB_PRE pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib_pre_4 IB_PRE pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmib_pre_5 IB_PRE pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmib_pre_6 IB_PRE pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib_st2_1 IB_ST2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib_st2_2 IB_ST2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib_st2_3 IB_ST2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmib_st2_4 IB_ST2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmib_st2_5 IB_ST2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib_dac_1 IB_DAC pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads

@@ -1,15 +1,15 @@
 .subckt sylis_gpreamp VDD VSS PD SENSE_R VTHG SNC IB_PRE AZ1 AZ1_B SAZ_B CMP_B OUTP OUTN
 
 * tail bias: IB_PRE turned round by a local nmos mirror into a pmos diode
-* 4 uA in, l 1 as in sylis_preamp
+* 6 uA in, l 1 as in sylis_preamp
 xmbias IB_PRE IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmturn pbias IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pd clamp, leakage only; with IB_PRE held low the pmos diode and the tail carry nothing
 xmclamp IB_PRE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * pfet_01v8 for the power-down leakage; 4.5 um a finger keeps its overdrive near 0.1 V
-xmpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* fifteen fingers of the diode, 60 uA, for the output pole under stage 2's gate and miller load
-xmtail tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=67.5 l=1 nf=15 ad=9.787 as=10.44 pd=71.85 ps=76.64
+xmpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+* ten times the diode in twenty fingers, 60 uA, for the output pole under stage 2's gate and miller load
+xmtail tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=20 ad=13.05 as=13.92 pd=95.8 ps=102.2
 
 * input pair, lvt in its own n-well, so the substrate on the bouncing core ground is off its body
 * the n-well is tied to vdd, whose body effect adds about 0.14 v to VSG at ff, 125 c, so that the
@@ -38,10 +38,9 @@ xmfbpp OUTN AZ1_B gp VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 
 xmfbpn OUTP AZ1_B gn VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input capacitors
-* 2 pf each: with the narrower pair 0.87 to 0.93 of the plate step reaches the gates, and the
-* input noise falls; bottom plate on the plate side
-xcinp gp platep sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-xcinn gn platen sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+* 1.5 pf each, for the input noise; bottom plate on the plate side
+xcinp gp platep sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcinn gn platen sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * switch drive: one equal inverter each, so SAZ and CMP keep the order of SAZ_B and CMP_B
 * l 0.2 as in sylis_phase, for the leakage at ff, 125 c
@@ -51,15 +50,15 @@ xcmp_n CMP CMP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.
 xcmp_p CMP CMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense switches, nmos, the plates sit within millivolts of ground
-* w 4 for the 2 pf plate, as w 3 for 1.5 pf; the two share one SENSE_R source strip
-xmsensep platep SAZ SENSE_R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xmsensen platen SAZ SENSE_R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+* 1.5 pf plate settles within 1 ns at ss cold; the two share one SENSE_R source strip
+xmsensep platep SAZ SENSE_R VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xmsensen platen SAZ SENSE_R VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * compare switches, equal to the sense switches
 * the plates rise by the threshold and the drop, so VTHG goes to the n-side plate and SNC
 * to the p-side plate, and gp - gn is the drop less the threshold
-xmcmpp platep CMP SNC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcmpn platen CMP VTHG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcmpp platep CMP SNC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcmpn platen CMP VTHG VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * wiring, until drawn: the outputs and gates about 40 um, the switch drive lines about 30 um
 cw_outp OUTP VSS 4f

@@ -22,14 +22,14 @@ cw_early_n early_n VSS 1.5f
 cw_early early VSS 1f
 
 * az2 release delay
-xlate_pull late_pull early VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small against the resistor
-xr_late late_pull late_charge VSS sky130_fd_pr__res_high_po w=0.35 l=118 $ 119 kohm, with the capacitor opens az2 8 ns after az1
+xlate_pull late_pull early VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 10% of the resistor at ss, -40 c
+xr_late late_pull late_charge VSS sky130_fd_pr__res_high_po w=0.35 l=37 $ 34 kohm, opens az2 2.0 to 2.2 stage time constants after az1
 xc_late late_charge VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 fF, bottom plate grounded
 xlate_reset late_charge early VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the capacitor in 0.1 ns
 cw_late_pull late_pull VSS 1f
 cw_late_charge late_charge VSS 2f
-xlate_restore_n late late_charge VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l limits crowbar on the slow edge
-xlate_restore_p late late_charge VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide p lowers the trip point at ss to offset the slower rc
+xlate_restore_n late late_charge VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long l limits crowbar on the slow edge
+xlate_restore_p late late_charge VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ strong p trips high at tt and ff and near mid-supply at ss, -40 c, which offsets the slower gates there; its gate is most of the timing capacitance
 xlate_n late_n late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xlate_p late_n late VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 cw_late late VSS 1.5f

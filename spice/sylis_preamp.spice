@@ -1,22 +1,22 @@
 .subckt sylis_preamp VDD VSS PD SENSE_P VTH SNP IB_PRE AZ1 AZ1_B SAZ_B CMP_B OUTP OUTN
 
 * tail mirror
-* 4 uA in, l 1 for matching with the tail fingers
+* 6 uA in, l 1 for matching with the tail fingers
 xmbias IB_PRE IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ten fingers of the bias device, 40 uA
+* ten fingers of the bias device, 60 uA; the current sets how fast the auto-zero loop settles
 xmtail tail IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 * pd clamp, leakage only
 xmclamp IB_PRE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair
-* gm/id 20 at 20 uA, l 0.5 for gm/gds above 100
+* gm/id 18.5 at 30 uA, l 0.5 for gm/gds above 100
 xminp OUTN gp tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=5.44 pd=31.16 ps=38.95
 xminn OUTP gn tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=5.44 pd=31.16 ps=38.95
 
 * loads
-* 27.5 kohm, 0.55 v at 20 uA and 27 c
-xrloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=57
-xrloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=57
+* 18.3 kohm, 0.55 v at 30 uA and 27 c; the current buys bandwidth at the same gain
+xrloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 
 * feedback switches
 * 1.5 kohm at the ss cold stored level, l 0.35 is the shortest lvt bin

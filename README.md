@@ -172,7 +172,7 @@ make check
 
 The benches of both macros are short decks in benches/ and benches/gnd/ around the control scripts of benches/lib, which serve both.
 
-`make layout` writes the GDS of sylis_preamp, sylis_stage2, sylis_latch and sylis_dac under build/gds/, and `make layout-plots` redraws their pictures in doc/ with KLayout. `make latch-alone` measures the drawn latch's own offset at its inputs. `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names for both macros, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml and the ground macro's own benches at the same crossings (signoff/review/crossings_gnd.toml), and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages, runs the main job `make` and then calls `make check`, and prints its elapsed time and the CPU time of all its processes at its end. The whole run must stay within 200 CPU-minutes, so that it ends within CI's 120 minutes on a machine of two cores, and within 30 minutes on eight cores; doc/bench_cpu.rst records each run.
+`make layout` writes the GDS of sylis_preamp, sylis_stage2, sylis_latch and sylis_dac under build/gds/, and `make layout-plots` redraws their pictures in doc/ with KLayout. `make latch-alone` measures the drawn latch's own offset at its inputs, without mismatch and over 30 samples at each corner, and `make offset-budget` splits each macro's residual offset into the shares of the preamplifier's, stage 2's and the latch's mismatch at each corner (scripts/offset_budget.py). `make sizing` rebuilds the gm/ID, switch and delay tables with ngspice and prints each derived size beside the one in the netlist. `make review` makes the review runs that doc/design_review.rst names for both macros, `make crossings` runs each block's shortest bench at the four crossings of signoff/review/crossings.toml and the ground macro's own benches at the same crossings (signoff/review/crossings_gnd.toml), and `make ramp-sweep` holds the supply at 1.0 to 1.6 V with PD low at every corner (`make ramp-table` prints its table again). `make sweep` runs the model's code, temperature and flag probability sweeps at each corner with the transistor code bench beside them, and `make supply` the active and power-down current at each corner. `make datasheet-plots` draws the datasheet's curves from the last `make signoff`, `make sweep` and `make supply`. These targets run outside CI, and their figures are recorded in the design notes, doc/model_sweeps.rst and doc/datasheet.rst. CI runs `.ci/run`, which installs the Python packages, runs the main job `make` and then calls `make check`, and prints its elapsed time and the CPU time of all its processes at its end. The whole run must stay within 200 CPU-minutes, so that it ends within CI's 120 minutes on a machine of two cores, and within 30 minutes on eight cores; doc/bench_cpu.rst records each run.
 
 ## Documents
 
