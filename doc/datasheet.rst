@@ -73,7 +73,7 @@ Every cycle of CLK is one auto-zero phase and one compare phase.
    * - 50 ns
      - Next decision.
 
-The compare switches close 10.3 ns after CLK falls at tt, 13.7 ns at ss_cold and 8.6 ns at ff_hot, as measured on the chain by the model bench. A strap step that arrives more than 8 ns (ss_cold), 10 ns (tt) or 12 ns (ff_hot) before a decision is seen by it. A later step is decided one cycle later, so the worst latency from a step to FLAG is just under two cycles.
+The compare switches close 8.0 ns after CLK falls at tt, 9.9 ns at ss_cold and 7.2 ns at ff_hot, as measured on the chain by the model bench in the CI run of commit f88deb1. A strap step that settles on the strap before the compare switches close is seen by the next decision. A later step is decided one cycle later, so the worst latency from a step to FLAG is just under two cycles.
 
 FLAG and READY
 ~~~~~~~~~~~~~~
@@ -107,7 +107,7 @@ A PD pulse shorter than a clock period, a supply ramp with PD low, and a later l
 Characteristics
 ---------------
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from the clean-clone CI run of commit e111227 on 2026-12-25. The preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
+The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from the clean-clone CI run of commit f88deb1 on 2026-12-25. The preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
 
 .. list-table::
    :header-rows: 1
@@ -121,15 +121,15 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - Source
    * - Trip point at code 4, over 4 mV x T/300 K (10 samples)
      - 0.7 to 1.4
-     - 0.939 to 1.023
-     - 0.924 to 1.024
-     - 0.946 to 1.020
+     - 0.942 to 1.081
+     - 0.932 to 1.121
+     - 0.943 to 1.059
      - extracted
    * - Residual offset at code 0, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.383 to 0.265 mV
-     - -0.429 to 0.289 mV
-     - -0.397 to 0.277 mV
+     - -0.224 to 0.206 mV
+     - -0.216 to 0.213 mV
+     - -0.297 to 0.281 mV
      - extracted
    * - Latency, step 1 mV beyond the trip point to FLAG, worst clock phase
      - 100 ns
@@ -139,13 +139,13 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - extracted
    * - Wake, PD falling to READY with a correct first decision
      - 5 us
-     - 3.65 us
      - 3.70 us
-     - 3.60 us
+     - 3.80 us
+     - 3.70 us
      - extracted
    * - Active supply current
      - 170 uA
-     - 112.4 uA
+     - 156.0 uA
      -
      -
      - extracted
@@ -153,13 +153,13 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - 5 uA
      -
      -
-     - 0.098 uA
+     - 0.097 uA
      - extracted
    * - Model trip point less transistor trip point, code 4
      - -0.3 to 0.3 mV
-     - -0.0003 mV
-     - -0.0218 mV
-     - -0.0071 mV
+     - -0.0002 mV
+     - -0.0005 mV
+     - -0.0011 mV
      - model and extracted
    * - Wrong flags, strap current to twice the code 4 threshold and back (10 samples)
      - 0
@@ -169,63 +169,63 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - extracted
    * - Worst trip point error, codes 0 to 7 at 27 C
      - 0.5 mV
-     - 0.055 mV
+     - 0.023 mV
      -
      -
      - extracted
    * - Phase margin, preamplifier in its auto-zero phase
      - 60 deg min.
-     - 109.2 deg
-     - 110.7 deg
-     - 108.3 deg
+     - 114.3 deg
+     - 116.3 deg
+     - 112.9 deg
      - extracted
    * - Reference start-up to within 2%
      - 2 us
-     - 0.63 us
-     - 0.75 us
-     - 0.56 us
+     - 0.78 us
+     - 0.91 us
+     - 0.69 us
      - schematic (bias block)
    * - Residual offset of the drawn preamplifier alone, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.341 to 0.308 mV
-     - -0.442 to 0.404 mV
-     - -0.361 to 0.334 mV
+     - -0.272 to 0.295 mV
+     - -0.344 to 0.358 mV
+     - -0.282 to 0.317 mV
      - preamplifier extracted, other blocks schematic
    * - Residual offset with the drawn stage 2, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.257 to 0.200 mV
+     - -0.210 to 0.194 mV
      -
      -
      - stage 2 extracted, other blocks schematic
    * - Residual offset with the drawn latch, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.229 to 0.213 mV
+     - -0.233 to 0.262 mV
      -
      -
      - latch extracted, other blocks schematic
    * - Worst distance of SNP - VTH from code x 1 mV, codes 0 to 7, drawn DAC
      - 0.5 mV
-     - 0.078 mV
+     - 0.031 mV
      -
      -
      - DAC extracted, other blocks schematic
    * - Residue of the drawn preamplifier alone, no mismatch
      - -0.1 to 0.1 mV (own row)
-     - 0.014 mV
-     - 0.007 mV
-     - 0.023 mV
+     - 0.013 mV
+     - 0.008 mV
+     - 0.020 mV
      - preamplifier extracted, other blocks schematic
    * - Residual offset with the drawn stage 2, no mismatch
      - -0.1 to 0.1 mV (own row)
-     - -0.022 mV
-     - -0.020 mV
+     - -0.014 mV
+     - -0.012 mV
      - -0.015 mV
      - stage 2 extracted, other blocks schematic
    * - Residual offset with the drawn latch, no mismatch
      - -0.1 to 0.1 mV (own row)
-     - -0.006 mV
-     - -0.005 mV
-     - -0.006 mV
+     - 0.002 mV
+     - 0.023 mV
+     - 0.011 mV
      - latch extracted, other blocks schematic
    * - False trips, code 1, zero strap current, 50 mV of 10 MHz common ripple (stretch)
      - 0
@@ -235,9 +235,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - extracted
    * - Input noise, rms (stretch)
      - 150 uV
-     - 112.8 uV
-     - 96.0 uV
-     - 135.8 uV
+     - 109.5 uV
+     - 93.6 uV
+     - 131.6 uV
      - estimate from .noise and sampled kT/C, extracted
    * - Sequencer self-checking bench, failed checks
      - 0
@@ -271,7 +271,7 @@ The macro's own supply rows, a supply ramp with PD low to the final supply and o
 Curves
 ------
 
-The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the values and run logs of ``make signoff`` at commit f2ae423, when only the preamplifier was drawn, and from the records of ``make sweep`` and ``make supply`` at that commit. They have not been redrawn with the four drawn cells, so their values differ from the table above by as much as the table differs from that run (the code 4 trip point by up to 0.09 of its ratio). The code bench and the supply benches at corners other than their rows' own are records, not rows.
+The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the values and run logs of signoff/sylis.toml in the clean-clone CI run of commit f88deb1, the run of the tables above, and from ``make sweep`` and ``make supply`` on the sources of that commit, 2026-12-25. ``make supply`` stopped after its active bench, because the active current at ff_hot, 226.9 uA, is outside the 170 uA that the row holds at tt only, and its power-down bench was then run with the same command line. The code bench and the supply benches at corners other than their rows' own are records, not rows.
 
 .. figure:: datasheet_threshold.png
 
@@ -339,7 +339,7 @@ Where sylis_gnd differs from sylis:
 Characteristics of sylis_gnd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The corners are those above. The figures come from ``signoff run signoff/sylis_gnd.toml`` in the clean-clone CI run of commit e4c5d2b on 2026-12-25, which ended SIGNOFF PASS. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics with estimated wiring, the latch from its extracted layout, and the bias block and the phase generator from their netlists; the table gives this as "schematic". The trip and latency rows are met on the schematic only until sylis_gpreamp is drawn.
+The corners are those above. The figures come from ``signoff run signoff/sylis_gnd.toml`` in the clean-clone CI run of commit f88deb1 on 2026-12-25, which ended SIGNOFF PASS. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics with estimated wiring, the latch from its extracted layout, and the bias block and the phase generator from their netlists; the table gives this as "schematic". The trip and latency rows are met on the schematic only until sylis_gpreamp is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -353,31 +353,31 @@ The corners are those above. The figures come from ``signoff run signoff/sylis_g
      - Source
    * - Trip point at code 4, over 4 mV x T/300 K (10 samples)
      - 0.7 to 1.4
-     - 0.871 to 1.015
-     - 0.853 to 0.987
-     - 0.894 to 1.035
+     - 0.895 to 0.963
+     - 0.840 to 0.961
+     - 0.923 to 0.995
      - schematic
    * - Residual offset at code 0, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.318 to 0.330 mV
-     - -0.309 to 0.305 mV
-     - -0.393 to 0.417 mV
+     - -0.279 to 0.346 mV
+     - -0.238 to 0.294 mV
+     - -0.340 to 0.435 mV
      - schematic
    * - Latency, step 1 mV beyond the trip point to FLAG, worst clock phase
      - 100 ns
-     - 83.2 ns
-     - 81.1 ns
-     - 85.1 ns
+     - 83.1 ns
+     - 81.2 ns
+     - 83.0 ns
      - schematic
    * - Wake, PD falling to READY with a correct first decision
      - 5 us
-     - 3.65 us
      - 3.70 us
-     - 3.60 us
+     - 3.80 us
+     - 3.70 us
      - schematic
    * - Active supply current
      - 170 uA
-     - 136.7 uA
+     - 146.9 uA
      -
      -
      - schematic
@@ -389,8 +389,8 @@ The corners are those above. The figures come from ``signoff run signoff/sylis_g
      - schematic
    * - Model trip point less transistor trip point, code 4
      - -0.3 to 0.3 mV
-     - -0.0003 mV
-     - 0.0463 mV
+     - -0.0005 mV
+     - 0.0222 mV
      - 0.0019 mV
      - schematic
    * - Wrong flags, strap current to twice the code 4 threshold and back (10 samples)
@@ -401,15 +401,15 @@ The corners are those above. The figures come from ``signoff run signoff/sylis_g
      - schematic
    * - Worst trip point error, codes 0 to 7 at 27 C
      - 0.5 mV
-     - 0.263 mV
+     - 0.231 mV
      -
      -
      - schematic
    * - Phase margin, preamplifier in its auto-zero phase
      - 60 deg min.
-     - 98.1 deg
-     - 98.6 deg
-     - 97.7 deg
+     - 99.5 deg
+     - 99.7 deg
+     - 99.3 deg
      - schematic
    * - False trips, code 1, zero strap current, 50 mV of 10 MHz ripple on both ends of the ground strap (stretch)
      - 0
@@ -419,9 +419,9 @@ The corners are those above. The figures come from ``signoff run signoff/sylis_g
      - schematic
    * - Input noise, rms (stretch)
      - 150 uV
-     - 83.2 uV
-     - 70.3 uV
-     - 100.1 uV
+     - 83.9 uV
+     - 70.8 uV
+     - 101.2 uV
      - schematic
    * - VDD ramped with PD low and held where BIASOK first rises: early READY, wrong first flags (own rows)
      - 0
@@ -448,11 +448,11 @@ The preamplifier, stage 2, the latch and the threshold DAC are drawn, and every 
 
 .. figure:: sylis_stage2_layout.png
 
-   Stage 2, 82 um by 42 um (3421 um2): the tail mirror and the common-centroid pair at the bottom, the two loads side by side in a guard ring, the reset switches and 0.25 pF output capacitors mirrored at the top.
+   Stage 2, 64 um by 42 um (2653 um2): the tail mirror and the common-centroid pair at the bottom, the two loads side by side in a guard ring, the reset switches and 0.25 pF output capacitors mirrored at the top.
 
 .. figure:: sylis_latch_layout.png
 
-   The latch, 19 um by 38 um (729 um2): each matched pair in two rows that swap sides, the clock device on the axis, the kit inverters and NOR gates mirrored in the top row, and the links of each net's two risers below the cell.
+   The latch, 19 um by 38 um (721 um2): each matched pair in two rows that swap sides, the clock device on the axis, the kit inverters and NOR gates mirrored in the top row, and the links of each net's two risers below the cell between two ground strips.
 
 .. figure:: sylis_dac_layout.png
 

@@ -682,7 +682,7 @@ Pmos chain resized for gain and bandwidth (design review case 31)
         - 57.3
         - 1.094
 
-   s is at least 0.903 everywhere, against 0.85. AZ2 opens only 1.79 to 1.88 time constants after AZ1 at tt, ff_hot and the hot crossings, because the phase generator follows the supply macro's faster stages. A1*A2*s reaches 60 only at ss, -40 C, 1.98 V, and is 42.9 to 57.3 elsewhere, so the ground macro keeps the specification's 0.5 mV and not the 0.30 mV aim, and signoff/pending says so. GND_HEADROOM_SENTENCE
+   s is at least 0.903 everywhere, against 0.85. AZ2 opens only 1.79 to 1.88 time constants after AZ1 at tt, ff_hot and the hot crossings, because the phase generator follows the supply macro's faster stages. A1*A2*s reaches 60 only at ss, -40 C, 1.98 V, and is 42.9 to 57.3 elsewhere, so the ground macro keeps the specification's 0.5 mV and not the 0.30 mV aim, and signoff/pending says so. Every pmos tail keeps at least 0.23 V in auto-zero at every corner and crossing, and the feedback gate stays within 1.64 kohm of the stored level (headroom and fbswitch benches on these cells). Where BIASOK rises the tails kept at least 0.139 V (stage 2 at ff, 125 C, 1.98 V with res and cap high) while the headroom replica was first scaled with half its current and BIASOK rose at 1.407 V there. With the replica at its real current BIASOK rises at 1.596 V at that crossing and the tails keep 0.272 and 0.224 V (release bench). The release bench was not repeated for the ground macro at the other corners and crossings, where BIASOK now rises at the same or a higher supply than in the first runs, which gave at least 0.171 V.
 
 Rows of the ground macro
    ``signoff run signoff/sylis_gnd.toml`` ended SIGNOFF PASS on 2026-12-25 at commit 6e5149a, every row met and the planted fault caught, in 717 s on eight cores and 4145 CPU s (69.1 CPU-minutes, ``/usr/bin/time``), and gave the same figures in the clean-clone CI runs of 6e5149a and e4c5d2b. The trip ratio at code 4 is 0.871 to 1.015, 0.853 to 0.987 and 0.894 to 1.035 at tt, ss_cold and ff_hot (10 samples each). The residual offset at code 0 is -0.318 to 0.330, -0.309 to 0.305 and -0.393 to 0.417 mV (mean -/+ 3 sigma of 30 samples; sigma 0.108, 0.102 and 0.135 mV), so ff_hot keeps 0.083 mV of margin. The latency is 83.2, 81.1 and 85.1 ns, the wake 3.65, 3.70 and 3.60 us, the active current 136.7 uA at tt and the power-down current 0.096 uA at ff_hot. The model, run with the ground macro's own block parameters, trips -0.0003, 0.0463 and 0.0019 mV from the transistors. The function rows make no wrong decision, the worst code error at 27 C is 0.263 mV, the phase margin 98.1, 98.6 and 97.7 degrees, and the stretch rows give no false trip under 50 mV of ground bounce and 83.2, 70.3 and 100.1 uV of input noise. Held where BIASOK first rises (1.515, 1.515 and 1.530 V), the ramp rows give no early READY and no wrong first flag. The same run before the feedback transmission gate was widened (W 1.5 and 4 um) gave -0.377 to 0.397 mV at ff_hot and -0.372 to 0.351 mV at ss_cold.
@@ -775,7 +775,7 @@ Stage bandwidth and the AZ2 delay
         - 90.3
         - 20.7
 
-   AZ2 opens 2.01 to 2.18 fitted time constants after AZ1 at the three corners and 1.94 to 2.15 at the crossings, and s is at least 0.938 everywhere, against 0.85. At ff, 125 C, 1.62 V the preamplifier's stored level is 0.969 V with 0.315 V of tail VDS, and at ss, -40 C, 1.62 V with res and cap low the tails keep 0.43 V (headroom bench). The feedback switch is at most 1.41 kohm within 0.1 V of the stored level at ss_cold (fbswitch bench). The latency row stays at LATENCY_FINAL ns.
+   AZ2 opens 2.01 to 2.18 fitted time constants after AZ1 at the three corners and 1.94 to 2.15 at the crossings, and s is at least 0.938 everywhere, against 0.85. At ff, 125 C, 1.62 V the preamplifier's stored level is 0.969 V with 0.315 V of tail VDS, and at ss, -40 C, 1.62 V with res and cap low the tails keep 0.43 V (headroom bench). The feedback switch is at most 1.41 kohm within 0.1 V of the stored level at ss_cold (fbswitch bench). The latency row stays at 83.1 ns.
 
 Preamplifier row at ss_cold
    With the preamplifier at 50 uA and 22 kohm, the preamplifier's own row failed at ss_cold (-0.589 to 0.477 mV against 0.5 mV, sigma 0.178 mV, ``signoff run signoff/sylis_preamp.toml``), while it had passed with the 60 uA of attempt 3 below. Its bench reads the preamplifier's output step from the end of auto-zero to the decision, which the chain's stage 2 stores but the row does not, and much of it is what the auto-zero loop has not settled when AZ1 opens. That part falls exponentially with the loop's gm over C_IN, so 20% more gm shrinks it far more than 20%. At 60 uA with the load cut to 18.3 kohm, so that the drop and the headroom stay, the row at ss_cold gave -0.345 to 0.359 mV (sigma 0.117 mV, ``signoff sim signoff/sylis_preamp.toml preamp --corner ss_cold --samples 30``), and the phase generator's resistor went from l 43 to l 37 to keep AZ2 at two of the faster time constants.
@@ -785,7 +785,7 @@ Offset budget
 
    On the old sizes at tt (commit d81b1f3, before the latch was balanced), the chain's 30 samples gave a mean of -0.059 mV and a sigma of 0.108 mV. The preamplifier's mismatch alone gave a sigma of 0.064 mV, the latch's 0.081 mV, stage 2's 0.0066 mV, the DAC's 0.0041 mV and the bias block's and phase generator's together 0.0038 mV, 0.104 mV as a root sum of squares. The drawn latch alone has a sigma of 3.86 mV at its inputs, which through A1*A2*s of 67.8 predicts 0.057 mV, so in the chain the latch counts 1.4 times what the latch-alone bench predicts. Its layout offset also counts more. Without mismatch the chain gave -0.046, -0.055 and -0.049 mV at tt, ss_cold and ff_hot, and -0.022, -0.005 and -0.015 mV with only the latch balanced (``signoff sim signoff/sylis.toml offset --samples 0`` on copies of d81b1f3 and of the latch's balanced drawing), so the latch's -1.1 mV moved the input by 0.024 to 0.050 mV against 0.016 mV predicted. The sigma doubled when the latch was drawn because the latch's share is about as large as the preamplifier's. With the latch simulated from its schematic on the same sources (a scratch copy of the configuration without the latch's layout entry, the same script), the chain's sigma at tt was 0.084 mV, the preamplifier's share 0.064 mV and the latch's 0.042 mV. Drawing the latch therefore doubled its own share, from 0.042 to 0.081 mV, while the preamplifier's stayed at 0.064 mV. The mean of -0.059 mV at tt was mostly the systematic part (-0.046 mV), and the rest lies within the 0.020 mV standard error of a 30-sample mean. Balancing the latch removed 0.024 to 0.050 mV of the systematic part at the three corners, and the faster stages with the retimed AZ2 most of what was left: the final sizes give -0.014, -0.005 and -0.006 mV without mismatch.
 
-   The budget of the final sizes (``python3 scripts/offset_budget.py sylis --corner C --groups preamp,stage2,latch``, 30 samples at each corner, with the whole chain in the same run, 2026-12-25; memory from benches/memory.sp):
+   The budget below was measured on attempt 3's sizes (preamplifier 60 uA at 22 kohm, stage 2 50 uA, the latch balanced), which differ from the kept sizes only in the preamplifier's load, 22 against 18.3 kohm (a 0.66 against a 0.55 V drop, so about 13% more A1). It was not rerun on the kept sizes. The commands were ``python3 scripts/offset_budget.py sylis --corner C --groups preamp,stage2,latch``, 30 samples at each corner with the whole chain in the same run, 2026-12-25, and memory came from benches/memory.sp on the same sizes:
 
    .. list-table::
       :header-rows: 1
@@ -846,7 +846,9 @@ Offset budget
         - 21.9
         - 17.9
 
-   The planned figures are those of the architecture's budget (3 sigma): latch 0.18 mV, stage 2's switch injection 0.03 mV, the preamplifier's unstored residue 0.03 mV, memory 0.05 mV and systematic 0.1 mV. The preamplifier's share is five times its plan and now the largest random term with the latch's. The shares do not add exactly: the search takes discrete steps, and the memory of the previous decision makes its result depend on its path, so single samples cluster at the search's grid points (five of thirty at ss_cold at +0.052 mV). The whole chain less the sum of the shares reaches 0.065 mV in one sample at ss_cold. Memory fell with the faster stages, from 0.092, 0.118 and 0.038 mV at tt, ss_cold and ff_hot on the old sizes with the balanced latch (commit 72e9456) to 0.052, 0.082 and 0.021 mV.
+   The planned figures are those of the architecture's budget (3 sigma): latch 0.18 mV, stage 2's switch injection 0.03 mV, the preamplifier's unstored residue 0.03 mV, memory 0.05 mV and systematic 0.1 mV. On the supply macro the preamplifier's share is five times its plan and now the largest random term with the latch's. The shares do not add exactly: the search takes discrete steps, and the memory of the previous decision makes its result depend on its path, so single samples cluster at the search's grid points (five of thirty at ss_cold at +0.052 mV). The whole chain less the sum of the shares reaches 0.065 mV in one sample at ss_cold. Memory fell with the faster stages, from 0.092, 0.118 and 0.038 mV at tt, ss_cold and ff_hot on the old sizes with the balanced latch (commit 72e9456) to 0.052, 0.082 and 0.021 mV on attempt 3's sizes and 0.048, 0.075 and 0.013 mV on the kept ones. The ground macro's is larger, 0.156, 0.168 and 0.110 mV (0.152, 0.166 and 0.102 mV on its old sizes). A probe run at tt with no mismatch, a 2 mV step for one cycle and then none, located it on attempt 3's sizes and the ground macro's first resizing: the stored gate difference after auto-zero moved by only 14 (ground) and 18 uV (supply), about 1% of the gate step, while the latch inputs just before the next decision differed by 12.1 mV (ground) and 8.4 mV (supply) between a previous step up and down, of which 2.5 and 2.8 mV were already there before AZ2 opened. Most of the memory is therefore after the preamplifier's gates, in stage 2 and the latch inputs, and four times wider reset switches on the ground stage 2 did not change it (0.176 against 0.172 mV). It has not been traced further.
+
+   The ground macro's budget was measured at ff_hot, its worst corner, on the kept sizes (``python3 scripts/offset_budget.py sylis_gnd --corner ff_hot --groups preamp,stage2,latch``, 2026-12-25), and not at tt and ss_cold. The whole chain gave a mean of 0.047 mV and a sigma of 0.129 mV (-0.340 to 0.435 mV), the systematic part 0.002 mV, and the shares of the preamplifier, stage 2 and the latch 0.080, 0.058 and 0.095 mV of sigma (3 sigma 0.24, 0.17 and 0.28 mV against the plan's 0.03, 0.03 and 0.18 mV), with a memory of 0.110 mV and A1*A2*s of 52.3. Each share is about twice the supply macro's: the latch is seen through 52.3 against 81.2, and stage 2's share, tied to its pair (a W 60, L 0.75 pair widened the row at ff_hot, above), is eight times the supply macro's.
 
 Attempts at 0.30 mV
    Each attempt is the offset row's bench with its 30 samples at each corner (``signoff sim signoff/sylis.toml offset --corner tt,ss_cold,ff_hot --samples 30``), mean -/+ 3 sigma at tt, ss_cold and ff_hot:
@@ -884,13 +886,13 @@ Attempts at 0.30 mV
         - -0.234 to 0.257
         - -0.264 to 0.282
         - 89.5, 75.3, 92.4
-      * - kept: 2 with the balanced latch, the headroom replica and AZ2 at 40 kohm (the row in CI)
-        - -0.195 to 0.205
-        - -0.202 to 0.201
-        - -0.255 to 0.293
-        - 79.7, 66.6, 82.7
+      * - kept: 2 with the balanced latch and the preamplifier at 60 uA and 18.3 kohm (0.55 V), AZ2 at 34 kohm (the row)
+        - -0.224 to 0.206
+        - -0.216 to 0.213
+        - -0.297 to 0.281
+        - 79.1, 67.5, 81.2
 
-   Attempt 3 met 0.30 mV at every corner but was not kept. Its 0.66 V load drop leaves the preamplifier's tail 0.235 V at ff, 125 C, 1.62 V, and once the bias block's headroom replica was scaled to that preamplifier (1 uA through thirty 22 kohm loads, its tail at the new density), BIASOK no longer rose at all at that crossing and rose only at 1.74 V at ff_hot (release bench). A first scaling of the replica fed its tail half the current and let BIASOK rise at 1.41 V, and the rows of attempt 3 in ``signoff run`` (-0.200 to 0.198 mV at the three corners, active current 154.2 uA) were made with that wrong replica. The kept sizes therefore have attempt 2's 0.55 V drop, with the replica at the preamplifier's real density and the detector's 0.16 V reference. Their row (``signoff run signoff/sylis.toml``) gives -0.195 to 0.205, -0.202 to 0.201 and -0.255 to 0.293 mV, within the 0.30 mV aim at every corner, but with only 0.007 mV to spare at ff_hot. That margin is smaller than the spread of a 30-sample bound itself: the chain of attempt 3 gave bounds 0.06 to 0.08 mV apart in two 30-sample runs whose mismatch draws were shifted by the replica's change to the bias block's device count (the replica does not touch the chain), and the kept sizes gave -0.324 to 0.353 mV at ff_hot before the replica was added. Each attempt was therefore judged also by A1*A2*s and s, and the aim is met by the row's run, not by a margin that survives another draw. A latch with more area was not tried, since the drawn latch was balanced in the same work and the preamplifier's share is as large as the latch's.
+   Attempt 3 met 0.30 mV at every corner but was not kept. Its 0.66 V load drop leaves the preamplifier's tail 0.235 V at ff, 125 C, 1.62 V, and once the bias block's headroom replica was scaled to that preamplifier (1 uA through thirty 22 kohm loads, its tail at the new density), BIASOK no longer rose at all at that crossing and rose only at 1.74 V at ff_hot (release bench). A first scaling of the replica fed its tail half the current and let BIASOK rise at 1.41 V, and the rows of attempt 3 in ``signoff run`` (-0.200 to 0.198 mV at the three corners, active current 154.2 uA) were made with that wrong replica. The kept sizes therefore keep the 0.55 V drop and take attempt 3's current with a lower load, with the replica at the preamplifier's real density and the detector's 0.16 V reference. With attempt 2's 50 uA and 22 kohm the row gave -0.195 to 0.205, -0.202 to 0.201 and -0.255 to 0.293 mV, but the preamplifier's own row failed (preamplifier row at ss_cold, above). The kept sizes give -0.224 to 0.206, -0.216 to 0.213 and -0.297 to 0.281 mV (``signoff run signoff/sylis.toml``, 2026-12-25), within the 0.30 mV aim at every corner, with only 0.003 mV to spare at ff_hot. That margin is smaller than the spread of a 30-sample bound itself: the chain of attempt 3 gave bounds 0.06 to 0.08 mV apart in two 30-sample runs whose mismatch draws were shifted by the replica's change to the bias block's device count (the replica does not touch the chain), and the kept sizes gave -0.324 to 0.353 mV at ff_hot before the replica was added. Each attempt was therefore judged also by A1*A2*s and s, and the aim is met by the row's run, not by a margin that survives another draw. A latch with more area was not tried, since the drawn latch was balanced in the same work and the preamplifier's share is as large as the latch's.
 
 Latch sides balanced
    A comparison of the drawn latch with its own mirror image about the axis showed three parts that are not mirrored, and every extracted difference between the two sides came from one of them. The four riser links below the cell are stacked op, dp, dn, on, and only the lowest had a ground strip beside it. On that account on had 0.119 fF more to VSS than op, op 0.038 fF more to dp and dn than on had to dn and dp, and LCLK 0.024 fF more to op than to on. Reversing the link order reversed the signs, which located the cause. A ground strip now runs 0.8 um outside each outer link on met1 over a tap, on met2 and on met4, with every riser carried under both. The INP and INN tracks between the input pair rows cross, which cannot be mirrored, and the lower track saw the tail bus while the upper saw the drain runs above (0.017 fF more to tail on INP, 0.016 fF more to VSS on INN). A met2 tail guard now runs outside each track, tied to the tail column on the axis. The crossing of qb and DEC between the NOR gates is left as drawn: both are static while the latch regenerates, their sums onto op and on agree within 0.0014 fF, and averaging them in the extracted netlist moved the latch by 0.005 mV. The change adds 1.5 fF to op and on, 0.68 fF to dp and dn and 0.39 fF to INP and INN, and the cell's area falls from 728.6 to 720.9 um2.
@@ -1001,10 +1003,19 @@ DAC compare-phase loss
 
    The design is left as it is. The loss cannot be removed in the DAC. The part that goes as the square of the code flows through c times R_U, and R_U is set by the 1 mV step and I_DAC. Wider tree switches would shrink only the 2.51 kohm part, and halving it would take an estimated eighth off the code 7 figure (not simulated) at the cost of more switch charge and a redrawn tree. Cascoding the preamplifier input pair removes the loss in the scratch run, but it changes another drawn cell and needs headroom between the stored level and the tail, which the low-supply crossing does not have to spare (stored level 0.959 V and tail VDS 0.33 V at ff, 125 C, 1.62 V). The threshold that the comparator trips at is unaffected in any case. The row keeps 0.42 mV of margin.
 
-   These runs were made on scratch copies of the old sizes (commit d81b1f3) at tt with ``signoff sim --samples 0``, 2026-12-25, and read SNP minus VTH 1 ns before the decision less the same difference at the end of auto-zero. With the faster preamplifier of this chapter the DAC row (the worst of codes 0 to 7 at tt) gives 0.051 mV against 0.078 mV before (``signoff run signoff/sylis_dac.toml``, 2026-12-25).
+   These runs were made on scratch copies of the old sizes (commit d81b1f3) at tt with ``signoff sim --samples 0``, 2026-12-25, and read SNP minus VTH 1 ns before the decision less the same difference at the end of auto-zero. With the faster preamplifier of this chapter the DAC row (the worst of codes 0 to 7 at tt) gives 0.031 mV against 0.078 mV before (``signoff run signoff/sylis_dac.toml``, 2026-12-25).
 
 Open points
 -----------
+
+Memory of the previous decision
+   The offset after a decision 2 mV above threshold differs from that after one 2 mV below by 0.026 to 0.15 mV on the supply macro and 0.22 to 0.34 mV on the ground macro (memory bench, twice the printed memory_mv). Most of it lies after the preamplifier's gates (offset at every corner), and its cause is not found. It moves the offset search's result with the path it takes.
+
+BIASOK at the hot corners
+   With the headroom replica at the preamplifier's real density, BIASOK rises at 1.575 to 1.597 V at the hot corners and crossings, 23 to 45 mV below the 1.62 V supply. The replica has been run without mismatch only.
+
+Offset budget runs
+   The supply macro's budget table was measured on attempt 3's sizes, not on the kept 18.3 kohm load, and the ground macro's budget only at ff_hot.
 
 Fingers on the extraction
    The extraction simulates each finger as its own device, where the schematic has one device with nf. At ss_cold the preamplifier then runs at 26.3 uA of tail current against 29.9 uA on the schematic, while at tt the two agree. The stability bench first read gm from one nf=4 copy of the input device, which carries 1.5% more current than the four drawn fingers at ss_cold, and in a loop gain of 10 that error became 13% (10.6 against 9.2). The bench now reads gm from copies of the four drawn fingers.

@@ -155,7 +155,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 29
      - offset_code0 and gnd_offset_code0 named no corners, so signoff ran their 30 samples at tt only, where ss_cold kept 0.07 mV of margin. A repair that helped tt and hurt ss_cold would have passed.
      - serious
-     - Both locked rows name tt, ss_cold and ff_hot. The offset is split into the share of each block's mismatch by scripts/offset_budget.py. The supply macro's row gives -0.195 to 0.205, -0.202 to 0.201 and -0.255 to 0.293 mV, within the 0.30 mV aim at every corner, with 0.007 mV to spare at ff_hot, and the design notes record three attempts.
+     - Both locked rows name tt, ss_cold and ff_hot. The offset is split into the share of each block's mismatch by scripts/offset_budget.py. The supply macro's row gives -0.224 to 0.206, -0.216 to 0.213 and -0.297 to 0.281 mV, within the 0.30 mV aim at every corner, with 0.003 mV to spare at ff_hot, and the design notes record the attempts.
      - offset_code0 and gnd_offset_code0, 30 samples at each of the three corners, and ``make offset-budget``.
    * - 30
      - The settled fraction s was 0.774 at ss_cold and 0.784 at ff, 125 C, 1.98 V with res and cap high, against 0.85, and a half cycle with AZ2 two time constants after AZ1 and 3.4 of compare did not fit where the stage time constant exceeded 4 ns.
@@ -180,7 +180,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - minor
      - The turn-rounds of the ground macro carry 8 uA and the bias block draws 5.6 uA, so the current budget starts from the measured figures, not the planned 6 and 3 uA.
      - check
-     - The budget starts from the measured current. The faster stages and the phase generator's restore inverter raise the supply macro's active current from 112.4 to 145.6 uA at tt, against the 170 uA limit.
+     - The budget starts from the measured current. The faster stages and the phase generator's restore inverter raise the supply macro's active current from 112.4 to 156.0 uA at tt, against the 170 uA limit.
      - active_current and gnd_active_current at tt.
    * - minor
      - The added rows and the ground macro pushed CI toward 35 minutes on eight cores at the CPU time of the run before.
