@@ -23,7 +23,7 @@ xminn OUTP gn tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.75 nf=10 ad=14.5 as
 
 * loads to ground
 * 27.5 kohm, 0.77 v of stored level at 27 c: the gain is gm/id times the drop. More drop takes the
-* tails' headroom where BIASOK rises at ff, 125 c, 1.44 v, which keeps 0.20 v here
+* tails' headroom where BIASOK rises, which keeps 0.27 v here at ff, 125 c, 1.98 v with res and cap high
 xrloadp OUTP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=57.19
 xrloadn OUTN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=57.19
 

@@ -1,14 +1,14 @@
 .subckt sylis_gstage2 VDD VSS PD INP INN IB_ST2 AZ2 AZ2_B OUTP OUTN
 
 * tail bias: IB_ST2 turned round by a local nmos mirror into a pmos diode
-* 3 uA in, l 1 as in sylis_stage2
+* 5 uA in, l 1 as in sylis_stage2
 xmbias IB_ST2 IB_ST2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmturn pbias IB_ST2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pd clamp, leakage only
 xmclamp IB_ST2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pfet_01v8 for the power-down leakage, the preamplifier's finger
+* pfet_01v8 for the power-down leakage, two of the preamplifier's fingers
 xmpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-* ten fingers of the diode, 30 uA
+* six times the diode in twelve fingers, 30 uA
 xmtail tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=1 nf=12 ad=7.83 as=8.61 pd=57.48 ps=63.23
 
 * input pair, lvt in its own n-well tied to vdd, as in sylis_gpreamp
