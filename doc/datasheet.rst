@@ -92,7 +92,7 @@ While PD is high, every analog block is switched off, the start-up circuit is di
    * - Step
      - Event
    * - PD falls
-     - The reference starts. BIASOK, an internal signal, rises once the reference current passes half its value, the preamplifier has headroom and VDD is above about 1.5 V. This takes 0.26 to 0.33 us.
+     - The reference starts. BIASOK, an internal signal, rises once the reference current passes half its value, the preamplifier has headroom and VDD is above about 1.5 V. This takes 0.38 to 0.46 us at the three corners, and 0.56 to 0.78 us at 125 C and 1.62 V over 10 mismatch samples at each of tt, ss and ff (startup bench).
    * - Reset released
      - After two rising edges of CLK with PD low and BIASOK high.
    * - Wake count
@@ -102,7 +102,7 @@ While PD is high, every analog block is switched off, the start-up circuit is di
    * - READY
      - Rises, together with the first FLAG, on the following falling edge, 3.60 to 3.70 us after PD falls.
 
-A PD pulse shorter than a clock period, a supply ramp with PD low, and a later loss of the bias all reset the sequencer in the same way. On a supply ramp with PD held low, BIASOK rises between 1.44 and 1.54 V at every corner, so READY never rises on a supply too low for the comparator chain.
+A PD pulse shorter than a clock period, a supply ramp with PD low, and a later loss of the bias all reset the sequencer in the same way. On a supply ramp with PD held low, BIASOK rises between 1.48 and 1.54 V at every corner and crossing, and between 1.41 and 1.58 V over 30 mismatch samples at each of five corners and four temperatures (release bench), so READY never rises on a supply too low for the comparator chain.
 
 Characteristics
 ---------------
@@ -430,7 +430,7 @@ The corners are those above. The figures come from ``signoff run signoff/sylis_g
      - 0, 0
      - schematic
 
-At the four crossings of the specification's ranges every tail keeps at least 0.25 V in operation and 0.17 V where BIASOK rises, the auto-zero loop keeps at least 96 degrees of phase margin, and the chain decides right at zero drop, at twice the threshold and at 0.1 to 5 mV from it (design notes, ground-return monitor).
+At the four crossings of the specification's ranges every tail keeps at least 0.25 V in operation and 0.165 V where BIASOK rises, the auto-zero loop keeps at least 96 degrees of phase margin, and the chain decides right at zero drop, at twice the threshold and at 0.1 to 5 mV from it (design notes, ground-return monitor).
 
 Behavioural model
 -----------------

@@ -51,6 +51,13 @@ False BIASOK on a supply ramp
 BIASOK without preamplifier headroom
    A reference that is nearly supply-independent passes half its current long before the preamplifier can work. A headroom detector, a 1 uA replica of one preamplifier half in unity feedback whose tail VDS is compared with a PTAT reference of about 0.16 V, is ANDed into BIASOK and disabled by PD. On the startup bench's 1 us ramp BIASOK now rises at VDD = 1.79 V at tt and 1.62 V at ss_cold.
 
+Headroom detector held BIASOK low at 125 C and 1.62 V
+   At 125 C and 1.62 V, with 10 mismatch samples at each of tt, ss_cold and ff_hot, the wake bench never raised READY in sample 6 at any of the three corners on either macro, and on the ground macro sample 5 at ff_hot missed its second wake (``signoff sim signoff/sylis.toml wake --corner tt,ss_cold,ff_hot --samples 10 --at temp=125 --at vdd=1.62``, and the same on signoff/sylis_gnd.toml, on the sources of commit 45a8f48, 2026-12-25). BIASOK stayed low because the headroom detector found no headroom.
+
+   Cause. The replica of one preamplifier half ran at 1 uA from half a mirror unit, through an NMOS diode and tail 0.5 um wide and an input device of W 1 um, L 0.5 um. These narrow devices drew about 12% more than their share (load drop 0.784 V, mean of 30 samples at tt, 125 C, 1.98 V, against 0.702 V now), so the replica read the tail about 70 mV below the preamplifier's own, and their mismatch spread the drop with a sigma of 6.2% (49 mV). The comparator's offset moved the release with a sigma of 13 mV more. At 1.62 V the replica's tail stood 19 to 37 mV above the 0.21 V reference in the median of 20 samples at each of the five 125 C corners (tt, ss and ff with their own passives, ss with res and cap low, ff with res and cap high), and from -48 to +93 mV over the samples. These figures come from a scratch deck, not one of the project's benches: the bias block on the release bench's ramp and loads, printing the replica's nodes at 1.62 V and at the top of the ramp (``signoff sim`` on a scratch configuration, 20 or 30 samples).
+
+   Fix. The replica runs at 2 uA from two whole mirror units, through a W 4 um, L 6 um diode and tail at the preamplifier tail's current density, a W 4 um, L 1 um input device at the input pair's density, and fifteen loads. The comparator's pair is W 16 um, L 2 um, with W 1 um, L 8 um loads. The 0.16 V PTAT reference is unchanged. In the same scratch deck the replica's tail reads 0.289 to 0.315 V at 1.62 V at the five 125 C corners without mismatch, where the preamplifier's tail reads 0.301 to 0.323 V (headroom bench). The drop's sigma is 2.2%, most of it the reference current's own mismatch, which the preamplifier shares; the comparator adds 5 mV. At 1.62 V the replica's tail now stands 64 to 146 mV above the reference over 30 samples at each 125 C corner. On the release bench BIASOK rises at 1.407 to 1.576 V over 30 samples at each of the five corners and four temperatures (release at a low supply, below), and the wake rows at 125 C and 1.62 V give READY 3.90 to 4.15 us after PD falls on both macros, every first decision right. The wake bench with 10 samples also gives every first decision right and READY 3.70 to 3.85 us at -40 C and 1.62 V at tt, ss_cold, ff_hot and ss with res and cap low, and 4.00 to 4.10 us at 125 C and 1.62 V with ff and res and cap high, on both macros, and 3.60 to 3.70 us at -40 C and 1.98 V on the supply macro (``--at temp=-40 --at vdd=1.62`` and the same on signoff/review/crossings.toml and crossings_gnd.toml, 2026-12-25). It was not run with mismatch at 125 C and 1.98 V, nor at -40 C and 1.98 V on the ground macro, where BIASOK rises with the supply at least 0.4 V above its highest sampled release. The startup bench gives BIASOK 0.56 to 0.78 us after PD falls there over 10 samples a corner. The bias block draws 2.1 uA more at tt (startup bench, 20.26 against 18.16 uA).
+
 False steps on mirror currents
    Trapezoidal integration put false steps of up to 7% on the bias block's output currents. Its block benches use Gear integration.
 
@@ -364,7 +371,7 @@ Every row holds at the crossings, and no block stops working. Two planned figure
 Release at a low supply
 -----------------------
 
-BIASOK also waits for a supply detector in sylis_bias. Four of the reference's PMOS mirror units (W 2 um, L 4 um) in series, with their gates grounded, work against a sink of I_REF mirrored from the loop, so the detector trips only when VDD exceeds the mirror's VSG at four times its current density. That is about 0.25 V above the supply at which the loop leaves its starved region, and at 1.5 V the reference is within 4% of its final value at every corner. The PMOS threshold falls with temperature while the PTAT current rises, so the release stays between 1.44 and 1.54 V at every corner and crossing. A quarter of the sink is switched off once the detector trips, which gives 70 to 80 mV of hysteresis. The sink carries no current in power-down. The detector adds 0.8 uA of active current at tt (107.3 against 106.5 uA) and 1.25 nA of power-down leakage at ff_hot.
+BIASOK also waits for a supply detector in sylis_bias. Four of the reference's PMOS mirror units (W 2 um, L 4 um) in series, with their gates grounded, work against a sink of I_REF mirrored from the loop, so the detector trips only when VDD exceeds the mirror's VSG at four times its current density. That is about 0.25 V above the supply at which the loop leaves its starved region, and at 1.5 V the reference is within 4% of its final value at every corner. The PMOS threshold falls with temperature while the PTAT current rises, so this detector alone trips between 1.41 and 1.54 V at every corner and crossing. A quarter of the sink is switched off once the detector trips, which gives 70 to 80 mV of hysteresis. The sink carries no current in power-down. The detector adds 0.8 uA of active current at tt (107.3 against 106.5 uA) and 1.25 nA of power-down leakage at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -374,27 +381,27 @@ BIASOK also waits for a supply detector in sylis_bias. Four of the reference's P
      - BIASOK falls at
    * - tt
      - 1.489 V
-     - 1.407 V
+     - 1.406 V
    * - ss_cold
      - 1.481 V
-     - 1.411 V
+     - 1.412 V
    * - ff_hot
-     - 1.500 V
-     - 1.413 V (headroom detector)
+     - 1.499 V
+     - 1.438 V (headroom detector)
    * - ss, -40 C (``--at vdd=1.98``)
-     - 1.483 V
+     - 1.484 V
      - 1.407 V
    * - ff, 125 C (``--at vdd=1.62``)
      - 1.498 V
-     - 1.416 V
+     - 1.442 V (headroom detector)
    * - ss, -40 C, res and cap low
      - 1.536 V
      - 1.463 V
    * - ff, 125 C, res and cap high
-     - 1.439 V (headroom detector)
-     - 1.417 V
+     - 1.478 V (headroom detector)
+     - 1.436 V (headroom detector)
 
-The figures come from the release bench (``signoff sim signoff/sylis.toml release --corner C --samples 0``), and the last two from the same bench on a scratch configuration with those corners. The highest release, 1.536 V, lies 84 mV below the lowest supply. Before the change BIASOK rose when the start-up finished, at 1.13, 1.24 and 1.03 V (tt, ss_cold, ff_hot), with the reference at about 30% of its final value, and the phase generator left 2.7 ns of compare at ss_cold and 1.3 V. With the supply held where BIASOK now first rises, the ramp bench gives correct flags at 1.515, 1.500 and 1.515 V (``--at hold=1``), and the phase generator leaves 9.3 ns of compare at ss_cold and 1.5 V. On the plain ramp READY rises with correct flags at every corner, at ff_hot with 1.62 V and with the passives crossed at 1.62 V.
+The figures come from the release bench (``signoff sim signoff/sylis.toml release --corner C --samples 0``, and the last four from ``signoff sim signoff/review/crossings.toml release``), 2026-12-25, with the headroom detector as it now is (failure note on the headroom detector at 125 C and 1.62 V). The highest release, 1.536 V, lies 84 mV below the lowest supply. With 30 mismatch samples at each of these five corners and each of -40, 27, 85 and 125 C (the same benches with ``--samples 30 --at temp=-40,27,85,125 --at vdd=1.98``), BIASOK rises at 1.407 to 1.576 V, at least 44 mV below the lowest supply. Before the two detectors BIASOK rose when the start-up finished, at 1.13, 1.24 and 1.03 V (tt, ss_cold, ff_hot), with the reference at about 30% of its final value, and the phase generator left 2.7 ns of compare at ss_cold and 1.3 V. With the supply held where BIASOK now first rises, the ramp bench gives correct flags at 1.5155, 1.5005 and 1.5155 V at tt, ss_cold and ff_hot (``--at hold=1``), and the phase generator leaves 9.3 ns of compare at ss_cold and 1.5 V. On the plain ramp READY rises with correct flags at every corner, at ff_hot with 1.62 V and with the passives crossed at 1.62 V.
 
 Held-supply sweep
    ``make ramp-sweep`` ramps VDD from 0 with PD low to a level between 1.0 and 1.6 V and holds it there. The table was printed by ``make ramp-table`` from the 21 runs of 2026-12-24 on the schematic preamplifier. A level passes when READY stays low for the whole run, or when every flag is correct. The sweep was run again on 2026-12-25 at commit 6e5149a with the ramp bench's largest step raised from 0.5 to 1 ns (gear integration): every level gave the same result, READY low up to 1.4 V at every corner, including ss_cold at 1.0 V, and correct flags after 67 cycles at 1.5 and 1.6 V.
@@ -487,45 +494,45 @@ Headroom and release (design review cases 18 and 19)
         - 0.452
         - 0.407
         - 1.490
-        - 0.254 / 0.210
+        - 0.234 / 0.193
       * - ss_cold
         - 0.552
         - 0.313
         - 0.278
         - 1.482
-        - 0.226 / 0.191
+        - 0.212 / 0.179
       * - ff_hot
         - 1.046
         - 0.536
         - 0.478
-        - 1.500
-        - 0.246 / 0.191
+        - 1.499
+        - 0.219 / 0.171
       * - ss, -40 C, 1.98 V, res and cap high
         - 0.615
         - 0.557
         - 0.521
         - 1.484
-        - 0.226 / 0.191
+        - 0.212 / 0.179
       * - ff, 125 C, 1.62 V, res and cap low
         - 0.964
         - 0.309
         - 0.253
         - 1.498
-        - 0.246 / 0.191
+        - 0.219 / 0.171
       * - ss, -40 C, 1.62 V, res and cap low
         - 0.551
         - 0.301
         - 0.264
         - 1.536
-        - 0.248 / 0.211
+        - 0.234 / 0.199
       * - ff, 125 C, 1.98 V, res and cap high
         - 1.055
         - 0.546
         - 0.492
-        - 1.443
-        - 0.221 / 0.171
+        - 1.478
+        - 0.212 / 0.166
 
-   The tail VDS in the compare phase differs from the auto-zero value by less than 6 mV. The release columns are from the release bench of benches/gnd, a 30 us ramp of VDD with PD low that prints each tail VDS when BIASOK rises. Every tail keeps at least 0.15 V there, the least being stage 2's 0.171 V at ff, 125 C with res and cap high, so no PMOS replica is ANDed into BIASOK. The ramp rows held where BIASOK first rises pass at the three corners.
+   The tail VDS in the compare phase differs from the auto-zero value by less than 6 mV. The release columns are from the release bench of benches/gnd, a 30 us ramp of VDD with PD low that prints each tail VDS when BIASOK rises, run with the bias block as it now is (``signoff sim signoff/sylis_gnd.toml release`` and the same on signoff/review/crossings_gnd.toml, ``--samples 0``, 2026-12-25). The other columns were not rerun with it, since the detector does not bear on them. Every tail keeps at least 0.15 V where BIASOK rises, the least being stage 2's 0.166 V at ff, 125 C with res and cap high, so no PMOS replica is ANDed into BIASOK. The ramp rows held where BIASOK first rises pass at the three corners.
 
 Feedback switch of the ground preamplifier
    The stored level of the ground preamplifier is 0.55 V at ss_cold and 0.96 to 1.06 V at ff, 125 C, where the NMOS switch of the first cut, W 1.5 um with its body at ground, has a VGS of only 0.57 V at 1.62 V: 400 kohm in a small deck of the switch alone, against the 2 kohm of the plan. A transmission gate replaced it, with a pfet_01v8_lvt on AZ1_B in its well on VDD, as in sylis_preamp. At W 1.5 um (NMOS) and 4 um (PMOS) the fbswitch bench of benches/gnd, which sweeps a second preamplifier's switch on the channel's own AZ1 lines, gave 5.13 kohm within 0.1 V of the stored level at ss_cold and 2.66 kohm at ff, 125 C, 1.62 V. At 4 um and 6 um it gives 0.85, 1.46 and 0.86 kohm at tt, ss_cold and ff_hot, and at most 1.60 kohm at the crossings (ff, 125 C, 1.62 V). The settled fraction and the offset moved by little: s 0.754 to 0.749 at ss_cold with the gate.
@@ -682,7 +689,7 @@ Pmos chain resized for gain and bandwidth (design review case 31)
         - 57.3
         - 1.094
 
-   s is at least 0.903 everywhere, against 0.85. AZ2 opens only 1.79 to 1.88 time constants after AZ1 at tt, ff_hot and the hot crossings, because the phase generator follows the supply macro's faster stages. A1*A2*s reaches 60 only at ss, -40 C, 1.98 V, and is 42.9 to 57.3 elsewhere, so the ground macro keeps the specification's 0.5 mV and not the 0.30 mV aim, and signoff/pending says so. Every pmos tail keeps at least 0.23 V in auto-zero at every corner and crossing, and the feedback gate stays within 1.64 kohm of the stored level (headroom and fbswitch benches on these cells). Where BIASOK rises the tails kept at least 0.139 V (stage 2 at ff, 125 C, 1.98 V with res and cap high) while the headroom replica was first scaled with half its current and BIASOK rose at 1.407 V there. With the replica at its real current BIASOK rises at 1.596 V at that crossing and the tails keep 0.272 and 0.224 V (release bench). The release bench was not repeated for the ground macro at the other corners and crossings, where BIASOK now rises at the same or a higher supply than in the first runs, which gave at least 0.171 V.
+   s is at least 0.903 everywhere, against 0.85. AZ2 opens only 1.79 to 1.88 time constants after AZ1 at tt, ff_hot and the hot crossings, because the phase generator follows the supply macro's faster stages. A1*A2*s reaches 60 only at ss, -40 C, 1.98 V, and is 42.9 to 57.3 elsewhere, so the ground macro keeps the specification's 0.5 mV and not the 0.30 mV aim, and signoff/pending says so. Every pmos tail keeps at least 0.23 V in auto-zero at every corner and crossing, and the feedback gate stays within 1.64 kohm of the stored level (headroom and fbswitch benches on these cells). Where BIASOK rises the tails kept at least 0.139 V (stage 2 at ff, 125 C, 1.98 V with res and cap high) while the headroom replica was first scaled with half its current and BIASOK rose at 1.407 V there. With the headroom replica of these sizes at its real current BIASOK rose at 1.596 V at that crossing and the tails kept 0.272 and 0.224 V (release bench). With the headroom detector as it now is (failure note on the headroom detector at 125 C and 1.62 V) BIASOK rises there at 1.478 V and the tails keep 0.212 and 0.166 V, and at least as much at the other corners and crossings (headroom and release, above).
 
 Rows of the ground macro
    ``signoff run signoff/sylis_gnd.toml`` ended SIGNOFF PASS on 2026-12-25 at commit 6e5149a, every row met and the planted fault caught, in 717 s on eight cores and 4145 CPU s (69.1 CPU-minutes, ``/usr/bin/time``), and gave the same figures in the clean-clone CI runs of 6e5149a and e4c5d2b. The trip ratio at code 4 is 0.871 to 1.015, 0.853 to 0.987 and 0.894 to 1.035 at tt, ss_cold and ff_hot (10 samples each). The residual offset at code 0 is -0.318 to 0.330, -0.309 to 0.305 and -0.393 to 0.417 mV (mean -/+ 3 sigma of 30 samples; sigma 0.108, 0.102 and 0.135 mV), so ff_hot keeps 0.083 mV of margin. The latency is 83.2, 81.1 and 85.1 ns, the wake 3.65, 3.70 and 3.60 us, the active current 136.7 uA at tt and the power-down current 0.096 uA at ff_hot. The model, run with the ground macro's own block parameters, trips -0.0003, 0.0463 and 0.0019 mV from the transistors. The function rows make no wrong decision, the worst code error at 27 C is 0.263 mV, the phase margin 98.1, 98.6 and 97.7 degrees, and the stretch rows give no false trip under 50 mV of ground bounce and 83.2, 70.3 and 100.1 uV of input noise. Held where BIASOK first rises (1.515, 1.515 and 1.530 V), the ramp rows give no early READY and no wrong first flag. The same run before the feedback transmission gate was widened (W 1.5 and 4 um) gave -0.377 to 0.397 mV at ff_hot and -0.372 to 0.351 mV at ss_cold.
@@ -1011,8 +1018,8 @@ Open points
 Memory of the previous decision
    The offset after a decision 2 mV above threshold differs from that after one 2 mV below by 0.026 to 0.15 mV on the supply macro and 0.22 to 0.34 mV on the ground macro (memory bench, twice the printed memory_mv). Most of it lies after the preamplifier's gates (offset at every corner), and its cause is not found. It moves the offset search's result with the path it takes.
 
-BIASOK at the hot corners
-   With the headroom replica at the preamplifier's real density, BIASOK rises at 1.575 to 1.597 V at the hot corners and crossings, 23 to 45 mV below the 1.62 V supply. The replica has been run without mismatch only.
+BIASOK with mismatch
+   The release bench was run with 30 mismatch samples at five corners and four temperatures, and the wake bench with 10 samples at 1.62 V at both ends of the temperature range (the wake rows, and the failure note on the headroom detector at 125 C and 1.62 V). The ramp rows, held where BIASOK first rises, run without mismatch only, so no first decision is simulated at the lowest sampled release, 1.407 V at ff, 85 C with res and cap high.
 
 Offset budget runs
    The supply macro's budget table was measured on attempt 3's sizes, not on the kept 18.3 kohm load, and the ground macro's budget only at ff_hot.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, whose figures come from signoff/sylis_gnd.toml and its review runs. Drawing stage 2, the latch and the DAC added cases 23 to 28. The review of the plan for the offset at every corner and for CI on two cores holds cases 29 to 32, and three minor findings beside them close the table. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corners. A second reading of the plan and the specification added two cases, numbered 12 and 13 below, the work on the drawn preamplifier added cases 14 to 16, and the sequencer's own benches added case 17. The review of the plan for the ground-return monitor holds cases 18 to 22, whose figures come from signoff/sylis_gnd.toml and its review runs. Drawing stage 2, the latch and the DAC added cases 23 to 28. The review of the plan for the offset at every corner and for CI on two cores holds cases 29 to 32, the wake with mismatch case 33, and three minor findings beside them close the table. The table keeps each finding with its severity, the fix that the circuit now carries, and the bench or run that covers it. The benches are listed in the project's sign-off configuration (signoff/sylis.toml), or are review runs made with ``make review``, whose figures are recorded in the design notes with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - A decision made on the last edge of the wake hold could reach FLAG with READY high.
      - serious
      - LCLK holds the latch in reset through the wake count. The first decision is made at the edge that ends the first full compare phase.
-     - wake bench at zero drop and at twice the threshold, and the co-simulation review run, which prints the READY edge. The logic bench checks the wake count, READY and the first decision cycle by cycle in Icarus around the channel model. The wake row runs no mismatch samples, so the two signs of latch offset are not yet covered.
+     - wake bench at zero drop and at twice the threshold, and the co-simulation review run, which prints the READY edge. The logic bench checks the wake count, READY and the first decision cycle by cycle in Icarus around the channel model. The wake rows at 125 C and 1.62 V run 10 mismatch samples at each corner.
    * - 6
      - A supply ramp with PD low, a PD pulse shorter than a clock period, or PD toggled with the clock stopped left the sequencer unreset.
      - serious
@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - 12
      - On a slow supply ramp with PD low, BIASOK rose near VDD = 1 V, and READY followed while the preamplifier had no headroom. With the supply held where BIASOK first rose (1.03 to 1.24 V), the reference was at 30% of its value and flags were wrong at every corner.
      - serious
-     - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference, and a supply detector, four of the reference's PMOS mirror units against a sink of I_REF, are ANDed into BIASOK. Both are disabled by PD. The release lies between 1.44 and 1.54 V at every corner and crossing, and FLAG and READY are gated low while BIASOK is low.
+     - A headroom detector, a replica of one preamplifier half whose tail VDS is compared with a PTAT reference, and a supply detector, four of the reference's PMOS mirror units against a sink of I_REF, are ANDed into BIASOK. Both are disabled by PD. The release lies between 1.48 and 1.54 V at every corner and crossing, and FLAG and READY are gated low while BIASOK is low.
      - the release bench, the startup bench, and the project's own rows on the ramp bench (whole macro, sequencer as kit cells) at every corner, ramped and held where BIASOK first rises. ``make ramp-sweep`` holds the supply at 1.0 to 1.6 V. Its one miss, READY near mid-supply at ss_cold during the ramp to 1.0 V, was removed by gating FLAG and READY with BIASOK at the macro's outputs.
    * - 13
      - The trip and latency rows are bound to the extracted circuit, and can pass on the schematic with no layout. A clock-to-gate coupling imbalance of 0.11 fF uses the whole 0.2 mV charge budget.
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - BIASOK could rise with the ground macro's PMOS tails in triode, since the shared headroom detector copies the NMOS half.
      - serious
      - The lvt pairs of case 18. No PMOS replica is ANDed into BIASOK, because the release run finds every tail above 0.15 V where BIASOK rises.
-     - the release review run of benches/gnd at every corner and crossing (at least 0.221 V and 0.171 V where BIASOK rises at 1.443 to 1.536 V) and the project's held ramp rows of signoff/sylis_gnd.toml.
+     - the release review run of benches/gnd at every corner and crossing (at least 0.212 V and 0.166 V where BIASOK rises at 1.478 to 1.536 V) and the project's held ramp rows of signoff/sylis_gnd.toml.
    * - 20
      - With the threshold on the p-side plate as in sylis_preamp, the ground macro would flag with no current and stay low at twice the threshold.
      - serious
@@ -172,6 +172,11 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - serious
      - ``make signoff`` runs one configuration at a time with a worker per core, the longest first, and the flow's OpenROAD on one thread. The layout faults of the preamplifier, stage 2 and the latch aim at the project's own rows of the same bench without mismatch at each corner, bounded at 0.1 mV. The trip search covers 0.4 to 1.9 times the threshold in ten steps, the function ramp takes nine decisions, the trip bench steps at most 2 ns, and the code, DAC and preamplifier benches, which took 0.1 ns steps throughout, at most 0.5, 0.5 and 0.25 ns, each chosen by a run before and after. Rows, corners and samples are unchanged.
      - the elapsed and CPU time that ``.ci/run`` prints at its end, within 200 CPU-minutes, and doc/bench_cpu.rst.
+   * - 33
+     - At 125 C and 1.62 V one sample in ten kept BIASOK low: the narrow headroom replica read the tail 70 mV low, with 49 mV sigma.
+     - serious
+     - A 2 uA replica of 4 um devices; a larger comparator.
+     - wake_hot_low_supply rows.
    * - minor
      - The drawn latch alone decided at -1.1 mV without mismatch against 0.01 mV on its schematic, because its two sides were loaded unequally (op and on to VSS 0.12 fF apart).
      - check

@@ -107,12 +107,15 @@ xseninv sense VSS VSS VDD VDD sense_b sky130_fd_sc_hd__inv_1
 xstnor sense_b PD VSS VSS VDD VDD start sky130_fd_sc_hd__nor2_1
 xminj pb start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ kick of a few ua
 
-* headroom replica of one preamplifier half at 1 ua
-xmhbp hbias pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half mirror unit
-xmhbias hbias hbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail diode density of the preamplifier at half the tail current
-xmhtail htail hbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ preamplifier tail over 60
-xmhin hout hout htail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamplifier input over 30
-xrhload1 VDD hl1 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5 $ thirty preamplifier loads
+* headroom replica of one preamplifier half at 2 ua, in unity feedback as in auto-zero, so that its
+* tail vds follows the preamplifier's; whole mirror units and devices 4 um wide keep its current at
+* its share, with a mismatch sigma of about 2%
+xmhbp1 hbias pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two whole mirror units, 2 ua
+xmhbp2 hbias pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhbias hbias hbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the preamplifier tail's 3 ua per square, l 6 for matching
+xmhtail htail hbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to its diode
+xmhin hout hout htail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the input pair's 0.5 ua per square, l 1 for matching
+xrhload1 VDD hl1 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5 $ fifteen preamplifier loads, the 0.55 v drop at 27 c
 xrhload2 hl1 hl2 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 xrhload3 hl2 hl3 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 xrhload4 hl3 hl4 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
@@ -126,22 +129,7 @@ xrhload11 hl10 hl11 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 xrhload12 hl11 hl12 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 xrhload13 hl12 hl13 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 xrhload14 hl13 hl14 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload15 hl14 hl15 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload16 hl15 hl16 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload17 hl16 hl17 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload18 hl17 hl18 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload19 hl18 hl19 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload20 hl19 hl20 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload21 hl20 hl21 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload22 hl21 hl22 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload23 hl22 hl23 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload24 hl23 hl24 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload25 hl24 hl25 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload26 hl25 hl26 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload27 hl26 hl27 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload28 hl27 hl28 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload29 hl28 hl29 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-xrhload30 hl29 hout VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+xrhload15 hl14 hout VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 
 * headroom reference, about 0.16 v at 27 c
 xmhrp href pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -154,10 +142,10 @@ xrhref6 hr5 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=57
 
 * headroom comparator, pmos pair for inputs near ground
 xmhcs hcs pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half mirror unit
-xmhca hca htail hcs VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for the least input level
-xmhcb hcb href hcs VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmhla hca hca VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhlb hcb hca VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhca hca htail hcs VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion for the least input level, area for a few mv of offset
+xmhcb hcb href hcs VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmhla hca hca VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the loads add little offset
+xmhlb hcb hca VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmhclp hcb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhdinv hcb VSS VSS VDD VDD head_b sky130_fd_sc_hd__inv_1
 

@@ -125,7 +125,7 @@ The figures are from the clean-clone `.ci/run` of commit f88deb1 on 2026-12-25, 
 | ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1.2 V in 1 us, then 0.15 V/us | extracted, sequencer as kit cells |
 | ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.503, 1.499 and 1.597 V | extracted, sequencer as kit cells |
 
-The three rows of the drawn cells without mismatch are the project's own. They hold each cell to the systematic part of the offset budget, and its planted layout fault is judged on them. The three ramp rows are the project's own too. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector and for a replica of one preamplifier half, so it rises at 1.48 to 1.60 V at every corner and crossing. The rows of the drawn cells' own configurations simulate that cell from its extraction and the other blocks from their netlists. The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built or not yet met.
+The three rows of the drawn cells without mismatch are the project's own. They hold each cell to the systematic part of the offset budget, and its planted layout fault is judged on them. The three ramp rows are the project's own too. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector and for a replica of one preamplifier half, so it rises at 1.48 to 1.54 V at every corner and crossing, and at 1.41 to 1.58 V over 30 mismatch samples at each of five corners and four temperatures (design notes, release at a low supply). The rows of the drawn cells' own configurations simulate that cell from its extraction and the other blocks from their netlists. The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built or not yet met.
 
 ### sylis_gnd
 
