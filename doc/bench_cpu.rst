@@ -6,6 +6,8 @@ CI must end within its 120 minutes on a machine of two cores, so the whole of ``
 Clean-clone CI run
 ------------------
 
+The clean-clone ``.ci/run`` of commit c4dbc6c on 2026-12-25, which adds the wake rows at 125 C and 1.62 V on both macros (30 wake runs each) and the resized headroom detector, took 4913 s (81.9 minutes) and 35241 CPU s (587.3 CPU-minutes) on the otherwise idle eight-core machine, as its last line printed, against the 200 CPU-minutes held. Every configuration ended SIGNOFF PASS and every planted fault was caught. Its steps took 2112 s (signoff/sylis.toml), 2030 s (signoff/sylis_gnd.toml), 161, 196, 256 and 84 s (the preamplifier, stage 2, latch and DAC configurations), and its spec checks 15517 and 14883 s of ngspice analysis time in all, of which the wake bench took 4299 and 4582 s in 33 runs each. Most of the rise came from the machine: on it, after the run, the offset bench at tt alone took 75.8, 50.7, 40.6 and 48.5 CPU s in four runs one after another, two of them on the sources of commit 0a54b6e, against 27.1 s in the table of runs measured alone below, and two copies of the same run, one of each version, took 6089 time points each. At the recorded 52.7 CPU s a wake run, the 60 added runs cost about 53 CPU-minutes.
+
 The clean-clone ``.ci/run`` of commit f88deb1 on 2026-12-25, with the faster stages, the retimed phase generator and the balanced latch, took 2062 s (34.4 minutes) and 12735 CPU s (212.2 CPU-minutes) on the otherwise idle eight-core machine, 12.2 CPU-minutes over the 200 held, mostly in the two macros' spec checks (884 and 769 s against 671 and 557 s at 05970bf). Every configuration ended SIGNOFF PASS and every planted fault was caught. A first clean-clone run of the same commit, made while offset budget runs, ``make supply`` and ``make sweep`` shared the machine (about 15 simulations on 8 cores), gave the same figure in every row but took 3024 s and 14183 CPU s (236.4 CPU-minutes), above the 200 CPU-minutes held: under that load each run's CPU time grows with its elapsed time, as for ngspice's analysis time below. Its spec checks took 1642 s (signoff/sylis.toml) and 853 s (signoff/sylis_gnd.toml). The tables below are from e4c5d2b.
 
 The clean-clone ``.ci/run`` of commit e4c5d2b on 2026-12-25, on eight cores with an empty HOME, took 1604 s (26.7 minutes) and 9926 CPU s (165.4 CPU-minutes), as its last line printed. The run of commit 05970bf after it, whose noise and release benches drive their pins through resistors, took 1561 s (26.0 minutes) and 9626 CPU s (160.4 CPU-minutes), with the same figure in every row; the tables below are from e4c5d2b. Every configuration ended SIGNOFF PASS, every planted fault was caught, and signoff/pending held the ground macro's two open rows. The run before it, of commit 6e5149a, the first with the ground macro built, took 1824 s (30.4 minutes) and 10855 CPU s (180.9 CPU-minutes) with the same figures in every row; the change between them is the ramp bench's step, below. The run of signoff/sylis_gnd.toml alone at commit 6e5149a took 717 s and 4145 CPU s (69.1 CPU-minutes) under ``/usr/bin/time``. The clean-clone run of commit e111227, before the ground macro was built, took 1212 s (20.2 minutes) and 7493 CPU s (124.9 CPU-minutes); the two runs before it, of commits 849597d and 7fad8d7, took 19.4 and 20.5 minutes and 122.0 and 124.9 CPU-minutes. The runs of the same benches differ by about 5% in CPU time from one CI run to the next on this machine. The clean-clone CI run of commit 3dc1c44 with the offset rows at every corner had used 314 CPU-minutes in 44.1 minutes (architecture, section "Benches and CPU").

@@ -73,7 +73,7 @@ Every cycle of CLK is one auto-zero phase and one compare phase.
    * - 50 ns
      - Next decision.
 
-The compare switches close 8.0 ns after CLK falls at tt, 9.9 ns at ss_cold and 7.2 ns at ff_hot, as measured on the chain by the model bench in the CI run of commit f88deb1. A strap step that settles on the strap before the compare switches close is seen by the next decision. A later step is decided one cycle later, so the worst latency from a step to FLAG is just under two cycles.
+The compare switches close 8.0 ns after CLK falls at tt, 9.9 ns at ss_cold and 7.2 ns at ff_hot, as measured on the chain by the model bench in the CI run of commit c4dbc6c. A strap step that settles on the strap before the compare switches close is seen by the next decision. A later step is decided one cycle later, so the worst latency from a step to FLAG is just under two cycles.
 
 FLAG and READY
 ~~~~~~~~~~~~~~
@@ -100,14 +100,14 @@ While PD is high, every analog block is switched off, the start-up circuit is di
    * - First decision
      - At the rising edge that ends the first full compare phase.
    * - READY
-     - Rises, together with the first FLAG, on the following falling edge, 3.60 to 3.70 us after PD falls.
+     - Rises, together with the first FLAG, on the following falling edge, 3.75 to 3.80 us after PD falls at the three corners, and 3.90 to 4.15 us at 125 C and 1.62 V over 10 mismatch samples at each of tt, ss and ff.
 
 A PD pulse shorter than a clock period, a supply ramp with PD low, and a later loss of the bias all reset the sequencer in the same way. On a supply ramp with PD held low, BIASOK rises between 1.48 and 1.54 V at every corner and crossing, and between 1.41 and 1.58 V over 30 mismatch samples at each of five corners and four temperatures (release bench), so READY never rises on a supply too low for the comparator chain.
 
 Characteristics
 ---------------
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from the clean-clone CI run of commit f88deb1 on 2026-12-25. The preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
+The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.62 V, -40 C) and ff_hot (ff transistors, res and cap low, 1.98 V, 125 C). Mismatch runs use fixed seeds. The figures come from the clean-clone CI run of commit c4dbc6c on 2026-12-25. The preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads, which the table gives as the source "extracted". A range is the least and greatest value over the samples of that corner.
 
 .. list-table::
    :header-rows: 1
@@ -121,15 +121,15 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - Source
    * - Trip point at code 4, over 4 mV x T/300 K (10 samples)
      - 0.7 to 1.4
-     - 0.942 to 1.081
-     - 0.932 to 1.121
-     - 0.943 to 1.059
+     - 0.904 to 1.092
+     - 0.889 to 1.128
+     - 0.933 to 1.090
      - extracted
    * - Residual offset at code 0, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.224 to 0.206 mV
-     - -0.216 to 0.213 mV
-     - -0.297 to 0.281 mV
+     - -0.275 to 0.212 mV
+     - -0.283 to 0.228 mV
+     - -0.346 to 0.296 mV
      - extracted
    * - Latency, step 1 mV beyond the trip point to FLAG, worst clock phase
      - 100 ns
@@ -139,13 +139,19 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - extracted
    * - Wake, PD falling to READY with a correct first decision
      - 5 us
-     - 3.70 us
+     - 3.75 us
      - 3.80 us
-     - 3.70 us
+     - 3.75 us
+     - extracted
+   * - Wake at 125 C and 1.62 V on each corner's transistors and passives (10 samples, own row)
+     - 5 us
+     - 4.00 to 4.05 us
+     - 4.05 to 4.15 us
+     - 3.90 to 4.00 us
      - extracted
    * - Active supply current
      - 170 uA
-     - 156.0 uA
+     - 158.1 uA
      -
      -
      - extracted
@@ -153,7 +159,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - 5 uA
      -
      -
-     - 0.097 uA
+     - 0.098 uA
      - extracted
    * - Model trip point less transistor trip point, code 4
      - -0.3 to 0.3 mV
@@ -181,25 +187,25 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, res and cap high, 1.6
      - extracted
    * - Reference start-up to within 2%
      - 2 us
-     - 0.78 us
-     - 0.91 us
-     - 0.69 us
+     - 0.83 us
+     - 0.96 us
+     - 0.74 us
      - schematic (bias block)
    * - Residual offset of the drawn preamplifier alone, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.272 to 0.295 mV
-     - -0.344 to 0.358 mV
-     - -0.282 to 0.317 mV
+     - -0.258 to 0.252 mV
+     - -0.395 to 0.372 mV
+     - -0.255 to 0.259 mV
      - preamplifier extracted, other blocks schematic
    * - Residual offset with the drawn stage 2, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.210 to 0.194 mV
+     - -0.233 to 0.181 mV
      -
      -
      - stage 2 extracted, other blocks schematic
    * - Residual offset with the drawn latch, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.233 to 0.262 mV
+     - -0.243 to 0.252 mV
      -
      -
      - latch extracted, other blocks schematic
@@ -271,7 +277,7 @@ The macro's own supply rows, a supply ramp with PD low to the final supply and o
 Curves
 ------
 
-The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the values and run logs of signoff/sylis.toml in the clean-clone CI run of commit f88deb1, the run of the tables above, and from ``make sweep`` and ``make supply`` on the sources of that commit, 2026-12-25. ``make supply`` stopped after its active bench, because the active current at ff_hot, 226.9 uA, is outside the 170 uA that the row holds at tt only, and its power-down bench was then run with the same command line. The code bench and the supply benches at corners other than their rows' own are records, not rows.
+The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the values and run logs of signoff/sylis.toml in the clean-clone CI run of commit c4dbc6c, the run of the tables above, and from ``make sweep`` and ``make supply`` in the same clone, 2026-12-25. ``make supply`` stopped after its active bench, because the active current at ff_hot, 226.8 uA, is outside the 170 uA that the row holds at tt only, and its power-down bench was then run with the same command line. The code bench and the supply benches at corners other than their rows' own are records, not rows.
 
 .. figure:: datasheet_threshold.png
 
@@ -339,7 +345,7 @@ Where sylis_gnd differs from sylis:
 Characteristics of sylis_gnd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The corners are those above. The figures come from ``signoff run signoff/sylis_gnd.toml`` in the clean-clone CI run of commit f88deb1 on 2026-12-25, which ended SIGNOFF PASS. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics with estimated wiring, the latch from its extracted layout, and the bias block and the phase generator from their netlists; the table gives this as "schematic". The trip and latency rows are met on the schematic only until sylis_gpreamp is drawn.
+The corners are those above. The figures come from ``signoff run signoff/sylis_gnd.toml`` in the clean-clone CI run of commit c4dbc6c on 2026-12-25, which ended SIGNOFF PASS. The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics with estimated wiring, the latch from its extracted layout, and the bias block and the phase generator from their netlists; the table gives this as "schematic". The trip and latency rows are met on the schematic only until sylis_gpreamp is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -353,31 +359,37 @@ The corners are those above. The figures come from ``signoff run signoff/sylis_g
      - Source
    * - Trip point at code 4, over 4 mV x T/300 K (10 samples)
      - 0.7 to 1.4
-     - 0.895 to 0.963
-     - 0.840 to 0.961
-     - 0.923 to 0.995
+     - 0.871 to 1.034
+     - 0.835 to 1.029
+     - 0.909 to 1.041
      - schematic
    * - Residual offset at code 0, mean -/+ 3 sigma (30 samples)
      - -0.5 to 0.5 mV
-     - -0.279 to 0.346 mV
-     - -0.238 to 0.294 mV
-     - -0.340 to 0.435 mV
+     - -0.288 to 0.268 mV
+     - -0.220 to 0.240 mV
+     - -0.366 to 0.367 mV
      - schematic
    * - Latency, step 1 mV beyond the trip point to FLAG, worst clock phase
      - 100 ns
-     - 83.1 ns
+     - 83.3 ns
      - 81.2 ns
      - 83.0 ns
      - schematic
    * - Wake, PD falling to READY with a correct first decision
      - 5 us
-     - 3.70 us
+     - 3.75 us
      - 3.80 us
-     - 3.70 us
+     - 3.75 us
+     - schematic
+   * - Wake at 125 C and 1.62 V on each corner's transistors and passives (10 samples, own row)
+     - 5 us
+     - 4.00 to 4.05 us
+     - 4.05 to 4.15 us
+     - 3.90 to 4.00 us
      - schematic
    * - Active supply current
      - 170 uA
-     - 146.9 uA
+     - 149.0 uA
      -
      -
      - schematic
@@ -385,7 +397,7 @@ The corners are those above. The figures come from ``signoff run signoff/sylis_g
      - 5 uA
      -
      -
-     - 0.096 uA
+     - 0.097 uA
      - schematic
    * - Model trip point less transistor trip point, code 4
      - -0.3 to 0.3 mV

@@ -899,7 +899,7 @@ Attempts at 0.30 mV
         - -0.297 to 0.281
         - 79.1, 67.5, 81.2
 
-   Attempt 3 met 0.30 mV at every corner but was not kept. Its 0.66 V load drop leaves the preamplifier's tail 0.235 V at ff, 125 C, 1.62 V, and once the bias block's headroom replica was scaled to that preamplifier (1 uA through thirty 22 kohm loads, its tail at the new density), BIASOK no longer rose at all at that crossing and rose only at 1.74 V at ff_hot (release bench). A first scaling of the replica fed its tail half the current and let BIASOK rise at 1.41 V, and the rows of attempt 3 in ``signoff run`` (-0.200 to 0.198 mV at the three corners, active current 154.2 uA) were made with that wrong replica. The kept sizes therefore keep the 0.55 V drop and take attempt 3's current with a lower load, with the replica at the preamplifier's real density and the detector's 0.16 V reference. With attempt 2's 50 uA and 22 kohm the row gave -0.195 to 0.205, -0.202 to 0.201 and -0.255 to 0.293 mV, but the preamplifier's own row failed (preamplifier row at ss_cold, above). The kept sizes give -0.224 to 0.206, -0.216 to 0.213 and -0.297 to 0.281 mV (``signoff run signoff/sylis.toml``, 2026-12-25), within the 0.30 mV aim at every corner, with only 0.003 mV to spare at ff_hot. That margin is smaller than the spread of a 30-sample bound itself: the chain of attempt 3 gave bounds 0.06 to 0.08 mV apart in two 30-sample runs whose mismatch draws were shifted by the replica's change to the bias block's device count (the replica does not touch the chain), and the kept sizes gave -0.324 to 0.353 mV at ff_hot before the replica was added. Each attempt was therefore judged also by A1*A2*s and s, and the aim is met by the row's run, not by a margin that survives another draw. A latch with more area was not tried, since the drawn latch was balanced in the same work and the preamplifier's share is as large as the latch's.
+   Attempt 3 met 0.30 mV at every corner but was not kept. Its 0.66 V load drop leaves the preamplifier's tail 0.235 V at ff, 125 C, 1.62 V, and once the bias block's headroom replica was scaled to that preamplifier (1 uA through thirty 22 kohm loads, its tail at the new density), BIASOK no longer rose at all at that crossing and rose only at 1.74 V at ff_hot (release bench). A first scaling of the replica fed its tail half the current and let BIASOK rise at 1.41 V, and the rows of attempt 3 in ``signoff run`` (-0.200 to 0.198 mV at the three corners, active current 154.2 uA) were made with that wrong replica. The kept sizes therefore keep the 0.55 V drop and take attempt 3's current with a lower load, with the replica at the preamplifier's real density and the detector's 0.16 V reference. With attempt 2's 50 uA and 22 kohm the row gave -0.195 to 0.205, -0.202 to 0.201 and -0.255 to 0.293 mV, but the preamplifier's own row failed (preamplifier row at ss_cold, above). The kept sizes give -0.224 to 0.206, -0.216 to 0.213 and -0.297 to 0.281 mV (``signoff run signoff/sylis.toml``, 2026-12-25), within the 0.30 mV aim at every corner, with only 0.003 mV to spare at ff_hot. That margin is smaller than the spread of a 30-sample bound itself: the chain of attempt 3 gave bounds 0.06 to 0.08 mV apart in two 30-sample runs whose mismatch draws were shifted by the replica's change to the bias block's device count (the replica does not touch the chain), and the kept sizes gave -0.324 to 0.353 mV at ff_hot before the replica was added. Each attempt was therefore judged also by A1*A2*s and s, and the aim is met by the row's run, not by a margin that survives another draw. The change to the headroom detector then took fourteen devices out of the bias block, and in the clean-clone CI run of commit c4dbc6c the same chain gave -0.275 to 0.212, -0.283 to 0.228 and -0.346 to 0.296 mV, outside the aim at ff_hot (signoff/pending). The chain's circuit is unchanged: without mismatch the offset bench at tt gives -0.013988 mV on both versions, while samples 1 and 2 at ff_hot give -0.007 and 0.061 mV before and -0.219 and -0.040 mV after (``signoff sim signoff/sylis.toml offset --corner ff_hot --samples 2`` on both versions, 2026-12-25), so each seed now draws other values. A latch with more area was not tried, since the drawn latch was balanced in the same work and the preamplifier's share is as large as the latch's.
 
 Latch sides balanced
    A comparison of the drawn latch with its own mirror image about the axis showed three parts that are not mirrored, and every extracted difference between the two sides came from one of them. The four riser links below the cell are stacked op, dp, dn, on, and only the lowest had a ground strip beside it. On that account on had 0.119 fF more to VSS than op, op 0.038 fF more to dp and dn than on had to dn and dp, and LCLK 0.024 fF more to op than to on. Reversing the link order reversed the signs, which located the cause. A ground strip now runs 0.8 um outside each outer link on met1 over a tap, on met2 and on met4, with every riser carried under both. The INP and INN tracks between the input pair rows cross, which cannot be mirrored, and the lower track saw the tail bus while the upper saw the drain runs above (0.017 fF more to tail on INP, 0.016 fF more to VSS on INN). A met2 tail guard now runs outside each track, tied to the tail column on the axis. The crossing of qb and DEC between the NOR gates is left as drawn: both are static while the latch regenerates, their sums onto op and on agree within 0.0014 fF, and averaging them in the extracted netlist moved the latch by 0.005 mV. The change adds 1.5 fF to op and on, 0.68 fF to dp and dn and 0.39 fF to INP and INN, and the cell's area falls from 728.6 to 720.9 um2.

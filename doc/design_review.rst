@@ -185,7 +185,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - minor
      - The turn-rounds of the ground macro carry 8 uA and the bias block draws 5.6 uA, so the current budget starts from the measured figures, not the planned 6 and 3 uA.
      - check
-     - The budget starts from the measured current. The faster stages and the phase generator's restore inverter raise the supply macro's active current from 112.4 to 156.0 uA at tt, against the 170 uA limit.
+     - The budget starts from the measured current. The faster stages and the phase generator's restore inverter raised the supply macro's active current from 112.4 to 156.0 uA at tt, and the headroom detector of case 33 to 158.1 uA, against the 170 uA limit.
      - active_current and gnd_active_current at tt.
    * - minor
      - The added rows and the ground macro pushed CI toward 35 minutes on eight cores at the CPU time of the run before.

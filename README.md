@@ -92,29 +92,30 @@ sylis_gnd:
 
 ### sylis
 
-The figures are from the clean-clone `.ci/run` of commit f88deb1 on 2026-12-25, which took 34.4 minutes and 212.2 CPU-minutes on eight cores, over the 200 CPU-minutes held (signoff/pending), with an empty HOME and ran the configurations of both macros. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (19 of 19 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner. The residual offset holds the plan's 0.30 mV aim at every corner, with 0.003 mV to spare at ff_hot, and the compare phase settles to at least 0.938 of A1*A2 at every corner and crossing (design notes, offset at every corner).
+The figures are from the clean-clone `.ci/run` of commit c4dbc6c on 2026-12-25, which took 81.9 minutes and 587.3 CPU-minutes on eight cores, over the 200 CPU-minutes held (signoff/pending; on that day the same bench ran 1.5 to 2.8 times slower alone than in the bench CPU record), with an empty HOME and ran the configurations of both macros. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (20 of 20 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner. The residual offset holds the plan's 0.30 mV aim at tt and ss_cold but not at ff_hot (-0.346 to 0.296 mV), where the 0.003 mV to spare of an earlier draw did not survive the bias block's new device count (signoff/pending), and the compare phase settles to at least 0.938 of A1*A2 at every corner and crossing (design notes, offset at every corner).
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.932 to 1.121 | tt, ss_cold, ff_hot, 10 samples each | extracted |
-| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.297 to 0.281 mV | tt, ss_cold, ff_hot, 30 samples each | extracted |
+| trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.889 to 1.128 | tt, ss_cold, ff_hot, 10 samples each | extracted |
+| offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.346 to 0.296 mV | tt, ss_cold, ff_hot, 30 samples each | extracted |
 | latency | at most 100 ns | 83.1 ns | tt, ss_cold, ff_hot | extracted |
 | wake | at most 5 us | 3.80 us | tt, ss_cold, ff_hot | extracted |
-| active_current | at most 170 uA | 156.0 uA | tt | extracted |
-| powerdown_current | at most 5 uA | 0.097 uA | ff_hot | extracted, sequencer as kit cells |
+| wake_hot_low_supply (own row) | at most 5 us | 4.15 us | tt, ss_cold, ff_hot at 125 C and 1.62 V, 10 samples each | extracted |
+| active_current | at most 170 uA | 158.1 uA | tt | extracted |
+| powerdown_current | at most 5 uA | 0.098 uA | ff_hot | extracted, sequencer as kit cells |
 | model_trip | within 0.3 mV | -0.0011 to -0.0002 mV | tt, ss_cold, ff_hot | model against extracted |
 | function | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 10 samples each | extracted |
 | function_tt | at most 0.5 mV | 0.023 mV | tt | extracted |
 | stability | at least 60 deg | 112.9 deg | tt, ss_cold, ff_hot | extracted |
-| startup | at most 2 us | 0.91 us | tt, ss_cold, ff_hot | schematic (bias block) |
+| startup | at most 2 us | 0.96 us | tt, ss_cold, ff_hot | schematic (bias block) |
 | logic_bench | 0 failed checks | 0 of 21233 | tt | RTL sequencer and channel model in Icarus |
 | logic_reset | 0 unknown outputs | 0 (8704 checks) | tt | RTL sequencer in Icarus |
 | flow_setup | at least 0 ns | 1.414 ns | slow and fast Liberty, 5% derate | routed by the stock OpenROAD flow |
 | flow_hold | at least 0 ns | 0.169 ns | slow and fast Liberty, 5% derate | routed by the stock OpenROAD flow |
 | flow_violations | 0 | 0 | | routed by the stock OpenROAD flow |
-| preamp_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.34 to 0.36 mV | tt, ss_cold, ff_hot, 30 samples each | drawn preamplifier extracted, other blocks schematic |
-| stage2_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.21 to 0.19 mV | tt, 30 samples | drawn stage 2 extracted, other blocks schematic |
-| latch_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.23 to 0.26 mV | tt, 30 samples | drawn latch extracted, other blocks schematic |
+| preamp_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.40 to 0.37 mV | tt, ss_cold, ff_hot, 30 samples each | drawn preamplifier extracted, other blocks schematic |
+| stage2_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.23 to 0.18 mV | tt, 30 samples | drawn stage 2 extracted, other blocks schematic |
+| latch_residual_offset | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.24 to 0.25 mV | tt, 30 samples | drawn latch extracted, other blocks schematic |
 | dac_code_error | at most 0.5 mV | 0.031 mV | tt | drawn DAC extracted, other blocks schematic |
 | preamp_residue_systematic (own row) | -0.1 to 0.1 mV | 0.008 to 0.020 mV | tt, ss_cold, ff_hot, no mismatch | drawn preamplifier extracted, other blocks schematic |
 | stage2_offset_systematic (own row) | -0.1 to 0.1 mV | -0.015 to -0.012 mV | tt, ss_cold, ff_hot, no mismatch | drawn stage 2 extracted, other blocks schematic |
@@ -123,32 +124,33 @@ The figures are from the clean-clone `.ci/run` of commit f88deb1 on 2026-12-25, 
 | input_noise (stretch) | at most 150 uV | 131.6 uV | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C, extracted |
 | ramp_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, ramped and held | extracted, sequencer as kit cells |
 | ramp_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, ramp to 1.2 V in 1 us, then 0.15 V/us | extracted, sequencer as kit cells |
-| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.503, 1.499 and 1.597 V | extracted, sequencer as kit cells |
+| ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held at 1.503, 1.499 and 1.511 V | extracted, sequencer as kit cells |
 
-The three rows of the drawn cells without mismatch are the project's own. They hold each cell to the systematic part of the offset budget, and its planted layout fault is judged on them. The three ramp rows are the project's own too. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector and for a replica of one preamplifier half, so it rises at 1.48 to 1.54 V at every corner and crossing, and at 1.41 to 1.58 V over 30 mismatch samples at each of five corners and four temperatures (design notes, release at a low supply). The rows of the drawn cells' own configurations simulate that cell from its extraction and the other blocks from their netlists. The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built or not yet met.
+The three rows of the drawn cells without mismatch are the project's own. They hold each cell to the systematic part of the offset budget, and its planted layout fault is judged on them. The wake row at 125 C and 1.62 V and the three ramp rows are the project's own too. The first runs the wake bench with 10 mismatch samples at each corner's transistors and passives at the hot end of the lowest supply, where the headroom detector of sylis_bias has the least margin. They ramp VDD from 0 with PD low and check the first two flags at twice the threshold and one at half the threshold. The last one holds the supply where BIASOK first rises, which stands for an arbitrarily slow ramp. BIASOK waits for a supply detector and for a replica of one preamplifier half, so it rises at 1.48 to 1.54 V at every corner and crossing, and at 1.41 to 1.58 V over 30 mismatch samples at each of five corners and four temperatures (design notes, release at a low supply). The rows of the drawn cells' own configurations simulate that cell from its extraction and the other blocks from their netlists. The model's long sweeps are recorded in doc/model_sweeps.rst. signoff/pending, which CI prints, lists what is not yet built or not yet met.
 
 ### sylis_gnd
 
-The figures are from the same clean-clone `.ci/run` of commit f88deb1, in which `signoff run signoff/sylis_gnd.toml` ended SIGNOFF PASS (14 of 14 rows met, the planted fault caught). The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics, the shared latch from its extracted layout and the bias block and the phase generator from their netlists, which the table gives as "schematic": the trip and latency rows are met on the schematic only until sylis_gpreamp is drawn, and a row of signoff/pending says so. The compare phase now settles to at least 0.903 of A1*A2 at every corner and crossing, but A1*A2*s is 42.9 to 60.9 against the plan's 60, so the residual offset holds the specification's 0.5 mV but not the plan's 0.30 mV aim; signoff/pending lists it with its best figures.
+The figures are from the same clean-clone `.ci/run` of commit c4dbc6c, in which `signoff run signoff/sylis_gnd.toml` ended SIGNOFF PASS (15 of 15 rows met, the planted fault caught). The ground monitor's own cells, sylis_gdac, sylis_gpreamp and sylis_gstage2, are simulated from their schematics, the shared latch from its extracted layout and the bias block and the phase generator from their netlists, which the table gives as "schematic": the trip and latency rows are met on the schematic only until sylis_gpreamp is drawn, and a row of signoff/pending says so. The compare phase now settles to at least 0.903 of A1*A2 at every corner and crossing, but A1*A2*s is 42.9 to 60.9 against the plan's 60, so the residual offset holds the specification's 0.5 mV but not the plan's 0.30 mV aim; signoff/pending lists it with its best figures.
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
-| gnd_trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.840 to 0.995 | tt, ss_cold, ff_hot, 10 samples each | schematic |
-| gnd_offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.340 to 0.435 mV | tt, ss_cold, ff_hot, 30 samples each | schematic |
-| gnd_latency | at most 100 ns | 83.1 ns | tt, ss_cold, ff_hot | schematic |
+| gnd_trip_code4 | 0.7 to 1.4 x 4 mV*T/300 K | 0.835 to 1.041 | tt, ss_cold, ff_hot, 10 samples each | schematic |
+| gnd_offset_code0 | -0.5 to 0.5 mV, mean -/+ 3 sigma | -0.366 to 0.367 mV | tt, ss_cold, ff_hot, 30 samples each | schematic |
+| gnd_latency | at most 100 ns | 83.3 ns | tt, ss_cold, ff_hot | schematic |
 | gnd_wake | at most 5 us | 3.80 us | tt, ss_cold, ff_hot | schematic |
-| gnd_active_current | at most 170 uA | 146.9 uA | tt | schematic |
-| gnd_powerdown_current | at most 5 uA | 0.096 uA | ff_hot | schematic, sequencer as kit cells |
+| gnd_wake_hot_low_supply (own row) | at most 5 us | 4.15 us | tt, ss_cold, ff_hot at 125 C and 1.62 V, 10 samples each | schematic |
+| gnd_active_current | at most 170 uA | 149.0 uA | tt | schematic |
+| gnd_powerdown_current | at most 5 uA | 0.097 uA | ff_hot | schematic, sequencer as kit cells |
 | gnd_model_trip | within 0.3 mV | -0.0005 to 0.0222 mV | tt, ss_cold, ff_hot | model against schematic |
 | gnd_function | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, 10 samples each | schematic |
 | gnd_function_tt | at most 0.5 mV | 0.231 mV | tt | schematic |
 | gnd_stability | at least 60 deg | 99.3 deg | tt, ss_cold, ff_hot | schematic |
 | gnd_no_false_trip (stretch) | 0 decisions | 0 | tt, ss_cold, ff_hot | schematic |
 | gnd_input_noise (stretch) | at most 150 uV | 101.2 uV | tt, ss_cold, ff_hot | estimate from .noise and sampled kT/C, schematic |
-| gnd_ramp_hold_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, held at 1.505, 1.500 and 1.599 V | schematic, sequencer as kit cells |
+| gnd_ramp_hold_early_ready (own row) | 0 events | 0 | tt, ss_cold, ff_hot, held at 1.505, 1.500 and 1.513 V | schematic, sequencer as kit cells |
 | gnd_ramp_hold_first_flag (own row) | 0 wrong decisions | 0 | tt, ss_cold, ff_hot, held as above | schematic, sequencer as kit cells |
 
-The two ramp rows are the project's own: VDD ramps from 0 with PD low and is held where BIASOK first rises, the release point at which the PMOS tails have the least headroom. doc/datasheet.rst gives each figure at each corner, and the design notes the review runs at every corner and crossing.
+The wake row at 125 C and 1.62 V is the project's own, as in sylis. The two ramp rows are the project's own too: VDD ramps from 0 with PD low and is held where BIASOK first rises, the release point at which the PMOS tails have the least headroom. doc/datasheet.rst gives each figure at each corner, and the design notes the review runs at every corner and crossing.
 
 ## Setting up and running
 
