@@ -297,7 +297,7 @@ The curves are drawn by scripts/datasheet_plots.py (``make datasheet-plots``) fr
 
 .. figure:: datasheet_current.png
 
-   Active supply current and power-down current at each corner, with their limits (dashed). Records of ``make supply``: 108.2, 80.6 and 154.0 uA active, and 0.0009, 0.0007 and 0.097 uA in power-down, at tt, ss_cold and ff_hot. The rows bind the active current at tt and the power-down current at ff_hot.
+   Active supply current and power-down current at each corner, with their limits (dashed). Records of ``make supply``: 158.1, 115.6 and 226.8 uA active, and 0.0010, 0.0008 and 0.098 uA in power-down, at tt, ss_cold and ff_hot. The rows bind the active current at tt and the power-down current at ff_hot.
 
 Ground-return monitor, sylis_gnd
 --------------------------------
@@ -340,7 +340,7 @@ Where sylis_gnd differs from sylis:
 - The threshold is above the pad's ground and the strap drop is the core ground's rise; the DAC sources its current into SENSE_R instead of sinking it from SENSE_P.
 - The input pairs are PMOS (pfet_01v8_lvt, L 1 um) with their n-wells on VDD and pfet_01v8 tails; the feedback switches are transmission gates, since the stored level is 0.55 to 1.06 V.
 - A PMOS pair reaches a gm/ID of about 14 where the NMOS pair of sylis has about 20, so the chain's gain A1 x A2 x s is 38 to 49 against about 68 in sylis. The residual offset holds the specification's 0.5 mV, but with less margin at ss_cold and ff_hot than the supply monitor's plan aims at.
-- The active current is 136.7 uA at tt, against 112.4 uA for sylis: the PMOS preamplifier runs 60 uA and stage 2 30 uA, and the turn-round mirrors take a few uA more.
+- The active current is 149.0 uA at tt, against 158.1 uA for sylis: stage 2 runs 30 uA against the 50 uA of sylis, and the turn-round mirrors that feed the PMOS tails take back part of the difference.
 
 Characteristics of sylis_gnd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
