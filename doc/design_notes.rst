@@ -56,7 +56,7 @@ Headroom detector held BIASOK low at 125 C and 1.62 V
 
    Cause. The replica of one preamplifier half ran at 1 uA from half a mirror unit, through an NMOS diode and tail 0.5 um wide and an input device of W 1 um, L 0.5 um. These narrow devices drew about 12% more than their share (load drop 0.784 V, mean of 30 samples at tt, 125 C, 1.98 V, against 0.702 V now), so the replica read the tail about 70 mV below the preamplifier's own, and their mismatch spread the drop with a sigma of 6.2% (49 mV). The comparator's offset moved the release with a sigma of 13 mV more. At 1.62 V the replica's tail stood 19 to 37 mV above the 0.21 V reference in the median of 20 samples at each of the five 125 C corners (tt, ss and ff with their own passives, ss with res and cap low, ff with res and cap high), and from -48 to +93 mV over the samples. These figures come from a scratch deck, not one of the project's benches: the bias block on the release bench's ramp and loads, printing the replica's nodes at 1.62 V and at the top of the ramp (``signoff sim`` on a scratch configuration, 20 or 30 samples).
 
-   Fix. The replica runs at 2 uA from two whole mirror units, through a W 4 um, L 6 um diode and tail at the preamplifier tail's current density, a W 4 um, L 1 um input device at the input pair's density, and fifteen loads. The comparator's pair is W 16 um, L 2 um, with W 1 um, L 8 um loads. The 0.16 V PTAT reference is unchanged. In the same scratch deck the replica's tail reads 0.289 to 0.315 V at 1.62 V at the five 125 C corners without mismatch, where the preamplifier's tail reads 0.301 to 0.323 V (headroom bench). The drop's sigma is 2.2%, most of it the reference current's own mismatch, which the preamplifier shares; the comparator adds 5 mV. At 1.62 V the replica's tail now stands 64 to 146 mV above the reference over 30 samples at each 125 C corner. On the release bench BIASOK rises at 1.407 to 1.576 V over 30 samples at each of the five corners and four temperatures (release at a low supply, below), and the wake rows at 125 C and 1.62 V give READY 3.90 to 4.15 us after PD falls on both macros, every first decision right. The wake bench with 10 samples also gives every first decision right and READY 3.70 to 3.85 us at -40 C and 1.62 V at tt, ss_cold, ff_hot and ss with res and cap low, and 4.00 to 4.10 us at 125 C and 1.62 V with ff and res and cap high, on both macros, and 3.60 to 3.70 us at -40 C and 1.98 V on the supply macro (``--at temp=-40 --at vdd=1.62`` and the same on signoff/review/crossings.toml and crossings_gnd.toml, 2026-12-25). It was not run with mismatch at 125 C and 1.98 V, nor at -40 C and 1.98 V on the ground macro, where BIASOK rises with the supply at least 0.4 V above its highest sampled release. The startup bench gives BIASOK 0.56 to 0.78 us after PD falls there over 10 samples a corner (``signoff sim signoff/sylis.toml startup --corner tt,ss_cold,ff_hot --samples 10 --at temp=125 --at vdd=1.62``, 2026-12-25). The bias block draws 2.1 uA more at tt (startup bench, 20.26 against 18.16 uA).
+   Fix. The replica runs at 2 uA from two whole mirror units, through a W 4 um, L 6 um diode and tail at the preamplifier tail's current density, a W 4 um, L 1 um input device at the input pair's density, and fifteen loads. The comparator's pair is W 16 um, L 2 um, with W 1 um, L 8 um loads. The 0.16 V PTAT reference is unchanged. In the same scratch deck the replica's tail reads 0.289 to 0.315 V at 1.62 V at the five 125 C corners without mismatch, where the preamplifier's tail reads 0.301 to 0.323 V (the project's headroom bench, ``signoff sim CONFIG headroom --samples 0 --at temp=125 --at vdd=1.62`` with the same scratch configuration as CONFIG, which includes signoff/sylis.toml and adds the two crossed-passive corners, 2026-12-25). The drop's sigma is 2.2%, most of it the reference current's own mismatch, which the preamplifier shares; the comparator adds 5 mV. At 1.62 V the replica's tail now stands 64 to 146 mV above the reference over 30 samples at each 125 C corner. On the release bench BIASOK rises at 1.407 to 1.576 V over 30 samples at each of the five corners and four temperatures (release at a low supply, below), and the wake rows at 125 C and 1.62 V give READY 3.90 to 4.15 us after PD falls on both macros, every first decision right. The wake bench with 10 samples also gives every first decision right and READY 3.70 to 3.85 us at -40 C and 1.62 V at tt, ss_cold, ff_hot and ss with res and cap low, and 4.00 to 4.10 us at 125 C and 1.62 V with ff and res and cap high, on both macros, and 3.60 to 3.70 us at -40 C and 1.98 V on the supply macro (``--at temp=-40 --at vdd=1.62`` and the same on signoff/review/crossings.toml and crossings_gnd.toml, 2026-12-25). It was not run with mismatch at 125 C and 1.98 V, nor at -40 C and 1.98 V on the ground macro, where BIASOK rises with the supply at least 0.4 V above its highest sampled release. The startup bench gives BIASOK 0.56 to 0.78 us after PD falls there over 10 samples a corner (``signoff sim signoff/sylis.toml startup --corner tt,ss_cold,ff_hot --samples 10 --at temp=125 --at vdd=1.62``, 2026-12-25). The bias block draws 2.1 uA more at tt (startup bench, ``signoff sim signoff/sylis.toml startup --corner tt,ss_cold,ff_hot --samples 0`` on both versions, 2026-12-25: 20.26 against 18.16 uA).
 
 False steps on mirror currents
    Trapezoidal integration put false steps of up to 7% on the bias block's output currents. Its block benches use Gear integration.
