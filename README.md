@@ -92,7 +92,7 @@ sylis_gnd:
 
 ### sylis
 
-The figures are from the clean-clone `.ci/run` of commit c4dbc6c on 2026-12-25, which took 81.9 minutes and 587.3 CPU-minutes on eight cores, over the 200 CPU-minutes held (signoff/pending; on that day the same bench ran 1.5 to 2.8 times slower alone than in the bench CPU record), with an empty HOME and ran the configurations of both macros. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (20 of 20 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner. The residual offset holds the plan's 0.30 mV aim at tt and ss_cold but not at ff_hot (-0.346 to 0.296 mV), where the 0.003 mV to spare of an earlier draw did not survive the bias block's new device count (signoff/pending), and the compare phase settles to at least 0.938 of A1*A2 at every corner and crossing (design notes, offset at every corner).
+The figures are from the clean-clone `.ci/run` of commit c4dbc6c on 2026-12-25, which took 81.9 minutes and 587.3 CPU-minutes on eight cores, over the 200 CPU-minutes held (signoff/pending; on that day the offset bench at tt ran 1.5 to 2.8 times slower alone than in the bench CPU record), with an empty HOME and ran the configurations of both macros. `signoff run signoff/sylis.toml` ended SIGNOFF PASS (20 of 20 rows met, the three planted faults caught). The four configurations of the drawn cells, sylis_preamp.toml, sylis_stage2.toml, sylis_latch.toml and sylis_dac.toml, each ended SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the cell's rows and its planted layout fault). In the models configuration the preamplifier, stage 2, the latch and the DAC are simulated from their extracted layouts (capacitance only), and the bias block and the phase generator from their netlists with estimated junction areas and wire loads. Rows whose bench holds the four drawn cells are marked extracted. The worst value over the corners and samples that the row names is given. doc/datasheet.rst gives each figure at each corner. The residual offset holds the plan's 0.30 mV aim at tt and ss_cold but not at ff_hot (-0.346 to 0.296 mV), where the 0.003 mV to spare of an earlier draw did not survive the bias block's new device count (signoff/pending), and the compare phase settles to at least 0.938 of A1*A2 at every corner and crossing (design notes, offset at every corner).
 
 | Row | Limit | Result | Corners and samples | Source |
 |---|---|---|---|---|
